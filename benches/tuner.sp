@@ -1,5 +1,7 @@
 brotune tuner from power-up with discharged loop filters
 .param vdd=1.8 fref=5e6
+* host reset release; a long reset moves the whole run later
+.param trst=3u
 * seed current into U1's outputs: .noise of one unit gives 4 pA/rtHz differential at 5 MHz, over the 50 MHz of a 10 ns draw
 .param seed_amp=28n
 .include ../spice/brotune.spice
@@ -18,8 +20,8 @@ vsqn sqn_src 0 pulse({0.9-0.0575} {0.9+0.0575} {0.5/fref} 1n 1n {0.5/fref-1n} {1
 rsqp sqp_src sq_p 1k
 rsqn sqn_src sq_n 1k
 
-* host reset, released at 3 us
-vrst rst_src 0 pwl(0 0 3u 0 3.001u {vdd})
+* host reset
+vrst rst_src 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 rrst rst_src rst_n 1k
 
 * slave input held at vcm through 10 kOhm
@@ -41,7 +43,9 @@ clock lock 0 10f
 * start-up seed
 iseed xdut.xcore.m1_p xdut.xcore.m1_n trrandom(1 10n 0 {seed_amp} 0)
 
-.tran 1n 85u 0 4n uic
+* lock cannot rise before 33 us at 4.5 MHz, so those runs are longer
+.param tstop={trst + (fref < 4.8e6 ? 97u : 82u)}
+.tran 1n {tstop} 0 4n uic
 
 .control
 set num_threads=1
@@ -50,20 +54,29 @@ let m1 = v(xdut.xcore.m1_p) - v(xdut.xcore.m1_n)
 
 set wr_singlescale
 set wr_vecnames
-wrdata tuner.dat m1 lock
-meas tran idd avg i(vsup) from=75u to=85u
+let vc = v(xdut.xcore.vc)
+let qint = v(xdut.xcore.qint)
+let vtn = v(vtn)
+let vqn = v(vqn)
+wrdata tuner.dat m1 lock vc vtn vqn qint
+let tend = time[length(time) - 1]
+let twin = tend - 10u
+let tlast = tend - 5u
+meas tran idd avg i(vsup) from=$&twin to=$&tend
 let idd_ma = -idd*1e3
 print idd_ma
-meas tran vc_at_release find v(xdut.xcore.vc) at=2.99u
-meas tran vcmid_at_release find v(xdut.xcore.vc_mid) at=2.99u
+meas tran trelease when v(rst_n)=0.8 rise=1
+let tpreset = trelease - 10n
+meas tran vc_at_release find v(xdut.xcore.vc) at=$&tpreset
+meas tran vcmid_at_release find v(xdut.xcore.vc_mid) at=$&tpreset
 let vc_preset_err_mv = (vc_at_release - vcmid_at_release)*1e3
 print vc_preset_err_mv
 let out_diff = v(out_p) - v(out_n)
-meas tran out_off avg out_diff from=80u to=85u
+meas tran out_off avg out_diff from=$&tlast to=$&tend
 let slave_offset_mv = out_off*1e3
 print slave_offset_mv
-meas tran vc_end avg v(xdut.xcore.vc) from=80u to=85u
-meas tran vtn_end avg v(vtn) from=80u to=85u
-meas tran vqn_end avg v(vqn) from=80u to=85u
+meas tran vc_end avg v(xdut.xcore.vc) from=$&tlast to=$&tend
+meas tran vtn_end avg v(vtn) from=$&tlast to=$&tend
+meas tran vqn_end avg v(vqn) from=$&tlast to=$&tend
 .endc
 .end

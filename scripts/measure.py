@@ -13,6 +13,8 @@ MIN_CYCLES = 20
 FREQ_CYCLES = 8
 AMP_CYCLES = 10
 SETTLE_BAND = 0.005
+RIPPLE_DELAY = 5e-6
+RIPPLE_SPAN = 10e-6
 
 
 class MeasureError(Exception):
@@ -104,6 +106,13 @@ def measure_tuner(path, fref, vdd, release):
     lock_rises = rising_crossings(time, lock, vdd / 2)
     lock_rise = lock_rises[-1] if lock_rises.size else time[0]
 
+    # frequency swing after the gear change
+    freq_pp = None
+    span_end = lock_rise + RIPPLE_DELAY + RIPPLE_SPAN
+    if locked and span_end <= time[-1]:
+        in_span = (freq_time >= lock_rise + RIPPLE_DELAY) & (freq_time <= span_end)
+        freq_pp = np.ptp(freq[in_span]) / fref * 100
+
     return {
         "freq_settle_us": freq_settle * 1e6,
         "settled": int(settled),
@@ -113,6 +122,7 @@ def measure_tuner(path, fref, vdd, release):
         "amp_peak_mvpp": after_release.max() * 1e3,
         "locked": int(locked),
         "lock_rise_us": lock_rise * 1e6 if locked else None,
+        "freq_pp_pct": freq_pp,
     }
 
 

@@ -4,7 +4,7 @@
 set -euo pipefail
 
 missing=()
-for tool in ngspice xschem iverilog vvp signoff make patch; do
+for tool in ngspice xschem iverilog vvp magic signoff make patch; do
   command -v "$tool" >/dev/null || missing+=("$tool")
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || missing+=("sky130A kit under PDK_ROOT")

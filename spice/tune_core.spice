@@ -9,23 +9,27 @@ xbias ibias vcm vc_mid vtap ib_u1 ib_u2 ib_s1 ib_s2 ib_pd ib_vi ib_comp ib_clamp
 xu1 m2_n m2_p vcm vcm m1_p m1_n vtn vqn vcm ib_u1 vdd vss tune_unit
 xu2 m1_p m1_n vcm vcm m2_p m2_n vtn vqn vcm ib_u2 vdd vss tune_unit
 
+* outputs shorted in reset, so a long reset starts like a short one
+xsh1 m1_p m1_n rst_n vdd vss tune_short
+xsh2 m2_p m2_n rst_n vdd vss tune_short
+
 * frequency loop
 * the comparator and detectors load m1 only; their twins on s1 are dummies in tune_slave
 xclk clk_ref clk clkb vdd vss tune_clkbuf
 * clkb drives the quad's first gate: with clk there the beat note's average current
 * pushed the master away from the reference instead of pulling it in
-xpd m1_p m1_n clkb clk lock vc ib_pd vdd vss tune_pd
+xpd m1_p m1_n clkb clk lock vc ib_pd vdd vss rst_n tune_pd
 xlpf vc rc1 lock vdd vss tune_lpf
 xvi vc vc_mid vtn itq ib_vi vdd vss tune_vi
 
 * amplitude loop
-xdosc m1_p m1_n vtap iosc vdd vss tune_det
-xdref sq_p sq_n vtap iref vdd vss tune_det
-xqamp iosc iref qint itq vcm vtap vqn vdd vss tune_qamp
+xdosc m1_p m1_n vtap iosc iosc2 rst_n vdd vss tune_det
+xdref sq_p sq_n vtap iref iref2 rst_n vdd vss tune_det
+xqamp iosc iref qint itq vcm vtap vqn vdd vss iosc2 iref2 rst_n tune_qamp
 
 * reset and lock
-* the Q integrator's preset is vtap, the steering pair's reference; the pair is 1:3, so
-* the preset Q current is a quarter of the V/I's quarter share of the tuning current
+* the Q integrator's preset is vtap, the steering pair's reference; the pair is 1:3 on a
+* tail of the tuning current, so the preset Q current is a quarter of it
 xclamp rst_n vc rc1 qint vc_mid vtap ib_clamp vdd vss tune_clamp
 xcomp m1_p m1_n vco_clk ib_comp vdd vss tune_comp
 xlock clk vco_clk rst_n lock vdd vss lock_detect

@@ -109,6 +109,31 @@ def test_settle_time_follows_the_last_excursion(capsys, tmp_path, early, late):
     assert figures["f_end_mhz"] == pytest.approx(5.0, rel=5e-4)
 
 
+def fm_record(path, deviation, rate, lock_rise, stop):
+    step = 2e-9
+    time = np.arange(0, stop + step / 2, step)
+    freq = FREF * (1 + deviation * np.sin(2 * np.pi * rate * time))
+    phase = 2 * np.pi * np.concatenate([[0], np.cumsum((freq[1:] + freq[:-1]) / 2 * step)])
+    return write_wrdata(path / "tuner.txt", {"time": time, "m1": AMP * np.sin(phase),
+                                             "lock": lock_wave(time, [(lock_rise, 1)])})
+
+
+@pytest.mark.parametrize("deviation", [0.002, 0.02])
+def test_frequency_swing_after_lock(capsys, tmp_path, deviation):
+    # a slow swing passes the 8-cycle average almost whole
+    code, figures, _ = tuner(capsys, fm_record(tmp_path, deviation, 100e3, 4e-6, 20e-6))
+
+    assert code == 0
+    assert figures["freq_pp_pct"] == pytest.approx(2 * deviation * 100, rel=0.05)
+
+
+def test_frequency_swing_needs_the_whole_span(capsys, tmp_path):
+    code, figures, _ = tuner(capsys, fm_record(tmp_path, 0.002, 100e3, 8e-6, 20e-6))
+
+    assert code == 0
+    assert "freq_pp_pct" not in figures
+
+
 @pytest.mark.parametrize("first, second", [(0.30, 0.22), (0.22, 0.30)])
 def test_overshoot_is_the_largest_span_after_release(capsys, tmp_path, first, second):
     changes = [(0.5e-6, 0.5), (2e-6, AMP), (5e-6, first), (6e-6, AMP), (12e-6, second), (13e-6, AMP)]

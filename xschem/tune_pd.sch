@@ -13,6 +13,7 @@ C {devices/opin.sym} -200 -200 0 0 {name=p6 lab=vc}
 C {devices/iopin.sym} -200 -240 0 0 {name=p7 lab=ibias}
 C {devices/iopin.sym} -200 -280 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -200 -320 0 0 {name=p9 lab=vss}
+C {devices/ipin.sym} -200 -360 0 0 {name=p10 lab=rst_n}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -60 0 0 {name=MB0
 L=1
 W=32
@@ -679,3 +680,57 @@ C {devices/lab_pin.sym} 180 -1860 0 0 {name=l146 sig_type=std_logic lab=narrow_b
 C {devices/lab_pin.sym} 220 -1830 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -1860 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {turns the extra cascodes off in the wide gear} 260 -1880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -2060 0 0 {name=MINV
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -2090 0 1 {name=l300 sig_type=std_logic lab=pd_reset}
+C {devices/lab_pin.sym} 180 -2060 0 0 {name=l301 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} 220 -2030 0 1 {name=l302 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -2060 0 1 {name=l303 sig_type=std_logic lab=vss}
+T {reset inverter} 260 -2080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -2060 0 0 {name=MINVP
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -2090 0 1 {name=l304 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 600 -2060 0 0 {name=l305 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} 640 -2030 0 1 {name=l306 sig_type=std_logic lab=pd_reset}
+C {devices/lab_pin.sym} 640 -2060 0 1 {name=l307 sig_type=std_logic lab=vdd}
+T {reset inverter} 680 -2080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -2060 0 0 {name=MOFF
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -2090 0 1 {name=l308 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1020 -2060 0 0 {name=l309 sig_type=std_logic lab=pd_reset}
+C {devices/lab_pin.sym} 1060 -2030 0 1 {name=l310 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 -2060 0 1 {name=l311 sig_type=std_logic lab=vss}
+T {shorts the bias diode in reset, so no current reaches vc while the clamp presets it} 1100 -2080 0 0 0.25 0.25 {}

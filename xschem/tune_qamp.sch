@@ -13,6 +13,9 @@ C {devices/ipin.sym} -200 -200 0 0 {name=p6 lab=vtap}
 C {devices/opin.sym} -200 -240 0 0 {name=p7 lab=vqn}
 C {devices/iopin.sym} -200 -280 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -200 -320 0 0 {name=p9 lab=vss}
+C {devices/ipin.sym} -200 -360 0 0 {name=p10 lab=iosc2}
+C {devices/ipin.sym} -200 -400 0 0 {name=p11 lab=iref2}
+C {devices/ipin.sym} -200 -440 0 0 {name=p12 lab=rst_n}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -60 0 0 {name=K1
 L=0.5
 W=80
@@ -87,7 +90,7 @@ C {devices/lab_pin.sym} 1480 -60 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {mirror of the reference into the error node} 1520 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -260 0 0 {name=R1
 L=2
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -102,7 +105,7 @@ C {devices/lab_pin.sym} 220 -290 0 1 {name=l17 sig_type=std_logic lab=ed}
 C {devices/lab_pin.sym} 180 -260 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l19 sig_type=std_logic lab=qint}
 C {devices/lab_pin.sym} 220 -260 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {proportional resistor, about 60 kOhm in triode near vtap} 260 -280 0 0 0.25 0.25 {}
+T {proportional resistor, about 30 kOhm in triode near vtap, so the amplitude loop crosses near 100 kHz, a third of the narrow gear} 260 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -260 0 0 {name=CR
 L=10
 W=12
@@ -192,7 +195,7 @@ C {devices/lab_pin.sym} 640 -490 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 -460 0 0 {name=l38 sig_type=std_logic lab=qint}
 C {devices/lab_pin.sym} 640 -430 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 -460 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {Q integrator, 52 pF in all, so the loop stays damped at ss and 100 C where both nfet resistors are 2.6 times higher} 680 -480 0 0 0.25 0.25 {}
+T {Q integrator, with C5 to C8 104 pF in all, so the zero stays at half the crossover} 680 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -460 0 0 {name=RF
 L=4
 W=0.42
@@ -213,7 +216,7 @@ C {devices/lab_pin.sym} 1060 -460 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {ripple filter resistor, about 110 kOhm at tt, so the pole stays near 300 kHz at ss and 100 C} 1100 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 -460 0 0 {name=CF
 L=10
-W=20
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -228,7 +231,7 @@ C {devices/lab_pin.sym} 1480 -490 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1440 -460 0 0 {name=l46 sig_type=std_logic lab=ef}
 C {devices/lab_pin.sym} 1480 -430 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1480 -460 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {ripple filter, 1.7 pF} 1520 -480 0 0 0.25 0.25 {}
+T {ripple filter, 0.85 pF, pole near 600 kHz} 1520 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -660 0 0 {name=S1
 L=1
 W=5
@@ -246,7 +249,7 @@ C {devices/lab_pin.sym} 220 -690 0 1 {name=l49 sig_type=std_logic lab=sq}
 C {devices/lab_pin.sym} 180 -660 0 0 {name=l50 sig_type=std_logic lab=ef}
 C {devices/lab_pin.sym} 220 -630 0 1 {name=l51 sig_type=std_logic lab=itq}
 C {devices/lab_pin.sym} 220 -660 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {steering pair, error side, a third of XS2, so the preset at balance is a quarter of the tail} 260 -680 0 0 0.25 0.25 {}
+T {steering pair, error side, a third of XS2, so the preset at balance is a quarter of the tail, half the tuning current} 260 -680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -660 0 0 {name=S2
 L=1
 W=15
@@ -319,3 +322,273 @@ C {devices/lab_pin.sym} 180 -860 0 0 {name=l66 sig_type=std_logic lab=vqn}
 C {devices/lab_pin.sym} 220 -830 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -860 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {vqn diode, the units' Q tails mirror it 1:1} 260 -880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -1260 0 0 {name=K3
+L=0.5
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -1290 0 1 {name=l200 sig_type=std_logic lab=fast_ref}
+C {devices/lab_pin.sym} 180 -1260 0 0 {name=l201 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 220 -1230 0 1 {name=l202 sig_type=std_logic lab=iref2}
+C {devices/lab_pin.sym} 220 -1260 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {fast path, reference cascode} 260 -1280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -1260 0 0 {name=K4
+L=0.5
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -1290 0 1 {name=l204 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 600 -1260 0 0 {name=l205 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 640 -1230 0 1 {name=l206 sig_type=std_logic lab=iosc2}
+C {devices/lab_pin.sym} 640 -1260 0 1 {name=l207 sig_type=std_logic lab=vss}
+T {fast path, oscillator cascode} 680 -1280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -1260 0 0 {name=P5
+L=1
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -1290 0 1 {name=l208 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 -1260 0 0 {name=l209 sig_type=std_logic lab=fast_ref}
+C {devices/lab_pin.sym} 1060 -1230 0 1 {name=l210 sig_type=std_logic lab=fast_ref}
+C {devices/lab_pin.sym} 1060 -1260 0 1 {name=l211 sig_type=std_logic lab=vdd}
+T {fast path, reference diode} 1100 -1280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -1260 0 0 {name=P6
+L=1
+W=23
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -1290 0 1 {name=l212 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1440 -1260 0 0 {name=l213 sig_type=std_logic lab=fast_ref}
+C {devices/lab_pin.sym} 1480 -1230 0 1 {name=l214 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 1480 -1260 0 1 {name=l215 sig_type=std_logic lab=vdd}
+T {1.15x the reference: trips near 1.5 times the reference mean square at tt, well clear of the detectors' quiescent mismatch, so m1 never clips} 1520 -1280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -1460 0 0 {name=CFA
+L=10
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -1490 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 -1460 0 0 {name=l217 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 220 -1430 0 1 {name=l218 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -1460 0 1 {name=l219 sig_type=std_logic lab=vss}
+T {0.34 pF, averages the 2f detector ripple over about two cycles} 260 -1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -1460 0 0 {name=IFN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -1490 0 1 {name=l220 sig_type=std_logic lab=fast_b}
+C {devices/lab_pin.sym} 600 -1460 0 0 {name=l221 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 640 -1430 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 -1460 0 1 {name=l223 sig_type=std_logic lab=vss}
+T {fast path inverter} 680 -1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -1460 0 0 {name=IFP
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -1490 0 1 {name=l224 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 -1460 0 0 {name=l225 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 1060 -1430 0 1 {name=l226 sig_type=std_logic lab=fast_b}
+C {devices/lab_pin.sym} 1060 -1460 0 1 {name=l227 sig_type=std_logic lab=vdd}
+T {fast path inverter} 1100 -1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -1460 0 0 {name=MFE
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -1490 0 1 {name=l228 sig_type=std_logic lab=vqn}
+C {devices/lab_pin.sym} 1440 -1460 0 0 {name=l229 sig_type=std_logic lab=fast_b}
+C {devices/lab_pin.sym} 1480 -1430 0 1 {name=l230 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -1460 0 1 {name=l231 sig_type=std_logic lab=vss}
+T {pulls vqn low, so the Q current stops within a cycle and the integrator is left alone} 1520 -1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -1660 0 0 {name=MFR
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -1690 0 1 {name=l236 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 600 -1660 0 0 {name=l237 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} 640 -1630 0 1 {name=l238 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 640 -1660 0 1 {name=l239 sig_type=std_logic lab=vdd}
+T {holds the fast path off in reset, when the detectors are still charging} 680 -1680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -1860 0 0 {name=MFQ
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -1890 0 1 {name=l244 sig_type=std_logic lab=qint}
+C {devices/lab_pin.sym} 180 -1860 0 0 {name=l245 sig_type=std_logic lab=fast_b}
+C {devices/lab_pin.sym} 220 -1830 0 1 {name=l246 sig_type=std_logic lab=unwind}
+C {devices/lab_pin.sym} 220 -1860 0 1 {name=l247 sig_type=std_logic lab=vss}
+T {switches the unwinding sink onto the integrator while the fast path is on} 260 -1880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -1860 0 0 {name=MFU
+L=4
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -1890 0 1 {name=l248 sig_type=std_logic lab=unwind}
+C {devices/lab_pin.sym} 600 -1860 0 0 {name=l249 sig_type=std_logic lab=vtap}
+C {devices/lab_pin.sym} 640 -1830 0 1 {name=l250 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 -1860 0 1 {name=l251 sig_type=std_logic lab=vss}
+T {unwinding sink, about 1 uA from vtap, so the bang-bang start hands over to the integrator within about 10 us} 680 -1880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -2060 0 0 {name=C5
+L=20
+W=80
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -2090 0 1 {name=l280 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 -2060 0 0 {name=l281 sig_type=std_logic lab=qint}
+C {devices/lab_pin.sym} 220 -2030 0 1 {name=l282 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -2060 0 1 {name=l283 sig_type=std_logic lab=vss}
+T {Q integrator} 260 -2080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -2060 0 0 {name=C6
+L=20
+W=80
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -2090 0 1 {name=l284 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 -2060 0 0 {name=l285 sig_type=std_logic lab=qint}
+C {devices/lab_pin.sym} 640 -2030 0 1 {name=l286 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 -2060 0 1 {name=l287 sig_type=std_logic lab=vss}
+T {Q integrator} 680 -2080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -2060 0 0 {name=C7
+L=20
+W=80
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -2090 0 1 {name=l288 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 -2060 0 0 {name=l289 sig_type=std_logic lab=qint}
+C {devices/lab_pin.sym} 1060 -2030 0 1 {name=l290 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 -2060 0 1 {name=l291 sig_type=std_logic lab=vss}
+T {Q integrator} 1100 -2080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -2060 0 0 {name=C8
+L=20
+W=80
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -2090 0 1 {name=l292 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1440 -2060 0 0 {name=l293 sig_type=std_logic lab=qint}
+C {devices/lab_pin.sym} 1480 -2030 0 1 {name=l294 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -2060 0 1 {name=l295 sig_type=std_logic lab=vss}
+T {Q integrator} 1520 -2080 0 0 0.25 0.25 {}

@@ -41,14 +41,17 @@ rref_n ref_src_n ref_n 1k
 rquiet_p cmosc quiet_p 1k
 rquiet_n cmosc quiet_n 1k
 
-xosc osc_p osc_n vtap idet_osc vdd 0 tune_det
-xref ref_p ref_n vtap idet_ref vdd 0 tune_det
-xquiet quiet_p quiet_n vtap idet_quiet vdd 0 tune_det
+xosc osc_p osc_n vtap idet_osc idet2_osc vdd vdd 0 tune_det
+xref ref_p ref_n vtap idet_ref idet2_ref vdd vdd 0 tune_det
+xquiet quiet_p quiet_n vtap idet_quiet idet2_quiet vdd vdd 0 tune_det
 
 * idet held where the mirror of the amplitude integrator keeps it
 vhold_osc idet_osc 0 {vhold}
 vhold_ref idet_ref 0 {vhold}
 vhold_quiet idet_quiet 0 {vhold}
+vhold2_osc idet2_osc 0 {vhold}
+vhold2_ref idet2_ref 0 {vhold}
+vhold2_quiet idet2_quiet 0 {vhold}
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ rclkb clkb_source clkb 50
 vnarrow narrow_source 0 {narrow*vdd}
 rnarrow narrow_source narrow 1k
 
-xpd m_p m_n clk clkb narrow vc ibias vdd 0 tune_pd
+xpd m_p m_n clk clkb narrow vc ibias vdd 0 vdd tune_pd
 vvc vc 0 0.9
 
 .control

@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-LEAVES := tune_unit tune_pd tune_lpf tune_vi tune_det tune_qamp tune_clamp tune_comp tune_clkbuf tune_bias
+LEAVES := tune_unit tune_short tune_pd tune_lpf tune_vi tune_det tune_qamp tune_clamp tune_comp tune_clkbuf tune_bias
 NETLISTS := $(LEAVES:%=build/%.spice)
 
 .PHONY: all netlists clean
@@ -54,12 +54,15 @@ setup:
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	signoff run signoff/brotune.toml
+# every configuration, the drawn unit first; a failed one does not stop the next
+SIGNOFF_CONFIGS := signoff/tune_unit.toml signoff/brotune.toml
+
+signoff: all layout
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: setup all pytest signoff
 
-tuner-tt: setup all
+tuner-tt: setup all layout
 	signoff sim signoff/brotune.toml tuner --corner tt --at fref=5e6
 	$(PYTHON) scripts/plot_tuner.py build/signoff/brotune.sim.tuner/spec/tuner/tt*/tuner.dat --fref 5e6 --out doc/tuner_tt.png
 
@@ -108,3 +111,79 @@ pd-offset-mc: build/tune_pd.spice
 	cd build/blocks/mc && echo $(PD_SEEDS) | xargs -n 1 -P 2 sh -c 'PDK_ROOT=$(PDK_ROOT) $(NGSPICE) -b pd_offset_$$0.sp > pd_offset_$$0.log 2>&1'
 	@cat build/blocks/mc/pd_offset_*.log | awk '/^offset_(wide|narrow)_ua = / { n[$$1]++; s[$$1] += $$3; q[$$1] += $$3*$$3 } \
 		END { for (k in n) printf "%s_mean = %.4f\n%s_sigma = %.4f\nsamples_%s = %d\n", k, s[k]/n[k], k, sqrt(q[k]/n[k] - (s[k]/n[k])^2), k, n[k] }'
+
+# integrator unit layout from the kit's generators in Magic, and its picture;
+# paths stay relative so that a planted copy of the project builds into its own tree
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: layout layout-png
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/tune_unit.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tune_unit.tcl < /dev/null > tune_unit.log 2>&1
+	@grep '^tune_unit: ' build/layout/tune_unit.log && test -s build/layout/tune_unit.gds
+
+layout-png: layout
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/tune_unit.gds --out doc/tune_unit_layout.png
+
+# tuning range and loop budgets from block benches, one folder per corner, e.g.
+# make loop-budget CORNERS="tt ff_hot_lv"; the header is written as signoff writes it
+# for a command bench, and the crossings outside CI run only when named. The netlists
+# are copied once, so that every corner of a run sees the same cells. ngspice gets the
+# settings that signoff gives it, because its hsa mode moves f_u by about 1.5 % against
+# a plain run
+KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
+BUDGET_TABLE := tt:tt:27:1.8:typical ss_cold:ss:-20:1.6:high ss_hot:ss:100:1.6:high \
+	ff_cold:ff:-20:1.98:low ff_hot_lv:ff:100:1.6:low sf_cold:sf:-20:1.8:typical \
+	sf_hot:sf:100:1.8:typical fs_cold:fs:-20:1.8:typical fs_hot:fs:100:1.8:typical \
+	ss_rclow:ss:100:1.6:low ff_rchigh:ff:-20:1.98:high
+
+# $(1) is the script's part, range or all
+define loop_budget
+@mkdir -p build/budget
+@cat $(NETLISTS) > build/budget/cells.spice
+@status=0; files=; \
+for entry in $(BUDGET_TABLE); do \
+  set -- $$(echo $$entry | tr ':' ' '); \
+  case " $(CORNERS) " in *" $$1 "*) ;; *) continue ;; esac; \
+  dir=build/budget/$$1; rescap=$$5; params=$$5; [ $$5 = typical ] && params=nom; \
+  mkdir -p $$dir/run; \
+  printf 'set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nset num_threads=1\n' \
+    > $$dir/run/.spiceinit; \
+  { echo "* $$1"; \
+    echo ".param MC_MM_SWITCH=0"; echo ".param MC_PR_SWITCH=0"; \
+    echo ".param corner_factor=1"; echo ".param process_mc_factor=1"; echo ".param mismatch_factor=1"; \
+    echo ".include $(KIT)/continuous/parameters_fet_$$2.spice"; \
+    echo ".include $(KIT)/continuous/parameters_res_$$params.spice"; \
+    echo ".include $(KIT)/continuous/parameters_cap_$$params.spice"; \
+    for part in global fet bjt diodes resistors capacitors; do \
+      echo ".include $(KIT)/continuous/models_$$part.spice"; done; \
+    echo ".include $(KIT)/corners/$$2.spice"; \
+    echo ".include $(KIT)/corners/$$2/specialized_cells.spice"; \
+    echo ".include $(KIT)/rescap/res_$${rescap}__cap_$$rescap.spice"; \
+    echo ".include $(KIT)/rescap/res_$${rescap}__cap_$${rescap}__lin.spice"; \
+    echo ".option seed=1 "; echo ".temp $$3"; echo ".param vdd=$$4"; } > $$dir/header.spice; \
+  echo "$$1: $(PYTHON) scripts/loop_budget.py --part $(1) --work $$dir/run"; \
+  $(PYTHON) scripts/loop_budget.py --part $(1) --header $$dir/header.spice \
+    --netlist build/budget/cells.spice --vdd $$4 --work $$dir/run > build/budget/$$1.txt || status=1; \
+  files="$$files build/budget/$$1.txt"; \
+done; \
+test -n "$$files" || { echo "no corner of CORNERS in the table"; exit 1; }; \
+$(PYTHON) scripts/loop_budget.py --table $$files; \
+exit $$status
+endef
+
+.PHONY: tuning-range loop-budget
+tuning-range loop-budget: CORNERS = tt ss_cold ss_hot ff_cold
+tuning-range: $(NETLISTS)
+	$(call loop_budget,range)
+
+loop-budget: $(NETLISTS)
+	$(call loop_budget,all)
+
+# a reset held for 100 us, timed from its release: the master must not grow from the Q
+# preset while the outputs are shorted, and must lock as after a short reset
+.PHONY: long-reset
+long-reset: setup all layout
+	signoff sim signoff/brotune.toml tuner --corner tt --at fref=5e6 --at trst=100e-6 --out build/signoff/long_reset

@@ -24,8 +24,6 @@ ib_unit vdd ib_unit 10u
 xunit in_cm in_cm in_cm in_cm out_p out_n vtn vqn vcm ib_unit vdd vss tune_unit
 ib_load vdd ib_load 10u
 xload out_p out_n in_cm in_cm load_p load_n vtn vqn vcm ib_load vdd vss tune_unit
-cwire_p out_p 0 100f
-cwire_n out_n 0 100f
 
 * the q pair latches both units once their inputs are tied, so 10 k across each
 * output pair holds the differential mode at balance and carries no common-mode current

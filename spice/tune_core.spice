@@ -19,7 +19,7 @@ xclk clk_ref clk clkb vdd vss tune_clkbuf
 * clkb drives the quad's first gate: with clk there the beat note's average current
 * pushed the master away from the reference instead of pulling it in
 xpd m1_p m1_n clkb clk lock vc ib_pd vdd vss rst_n tune_pd
-xlpf vc rc1 lock vdd vss tune_lpf
+xlpf vc rc1 lock vdd vss rst_n tune_lpf
 xvi vc vc_mid vtn itq ib_vi vdd vss tune_vi
 
 * amplitude loop
@@ -30,22 +30,20 @@ xqamp iosc iref qint itq vcm vtap vqn vdd vss iosc2 iref2 rst_n tune_qamp
 * reset and lock
 * the Q integrator's preset is vtap, the steering pair's reference; the pair is 1:3 on a
 * tail of the tuning current, so the preset Q current is a quarter of it
-xclamp rst_n vc rc1 qint vc_mid vtap ib_clamp vdd vss tune_clamp
+* both of the clamp's vc drivers preset vc: C1 hangs from vc over the zero resistor,
+* whose node the filter holds on vss in reset, so the preset is stored across C1
+xclamp rst_n vc vc qint vc_mid vtap ib_clamp vdd vss tune_clamp
 xcomp m1_p m1_n vco_clk ib_comp vdd vss tune_comp
 xlock clk vco_clk rst_n lock vdd vss lock_detect
 
-* estimated wire loads
-cw_m1p m1_p vss 60f
-cw_m1n m1_n vss 60f
-cw_m2p m2_p vss 60f
-cw_m2n m2_n vss 60f
+* estimated wire loads; the units' own outputs come from their extraction
 cw_vc vc vss 20f
 cw_clk clk vss 20f
 cw_clkb clkb vss 20f
 cw_vco vco_clk vss 10f
 
-* s2 carries U4's B gates and the output load, which m2 does not; this estimate stands
-* in for them until the extracted unit gives the real figure
+* m1 carries the phase detector's, the detector's and the comparator's inputs, about
+* 110 fF a side by gate area; m2 gets the same so that the master stays balanced
 cm_m2p m2_p vss 110f
 cm_m2n m2_n vss 110f
 .ends tune_core

@@ -393,8 +393,8 @@ C {devices/lab_pin.sym} 220 -1060 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {as A6} 260 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -1060 0 0 {name=C1
 L=1
-W=42
-nf=6
+W=168
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -408,11 +408,11 @@ C {devices/lab_pin.sym} 640 -1090 0 1 {name=l85 sig_type=std_logic lab=q_mirror}
 C {devices/lab_pin.sym} 600 -1060 0 0 {name=l86 sig_type=std_logic lab=vq_pre}
 C {devices/lab_pin.sym} 640 -1030 0 1 {name=l87 sig_type=std_logic lab=q_tail}
 C {devices/lab_pin.sym} 640 -1060 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {deep weak inversion, so the tail keeps headroom with vq_pre at vtap, 5 % wider than C2} 680 -1080 0 0 0.25 0.25 {}
+T {deep weak inversion, so the tail keeps headroom with vq_pre at vtap, 5 % wider than C2; four times the first size, for the 80 uA tail} 680 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -1060 0 0 {name=C2
 L=1
-W=40
-nf=6
+W=160
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -429,8 +429,8 @@ C {devices/lab_pin.sym} 1060 -1060 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {unity-gain feedback input} 1100 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 -1060 0 0 {name=C3
 L=1
-W=40
-nf=4
+W=160
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -444,11 +444,11 @@ C {devices/lab_pin.sym} 1480 -1030 0 1 {name=l93 sig_type=std_logic lab=q_mirror
 C {devices/lab_pin.sym} 1440 -1060 0 0 {name=l94 sig_type=std_logic lab=q_mirror}
 C {devices/lab_pin.sym} 1480 -1090 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 -1060 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {as A3} 1520 -1080 0 0 0.25 0.25 {}
+T {as B3} 1520 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -1260 0 0 {name=C4
 L=1
-W=40
-nf=4
+W=160
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -462,11 +462,11 @@ C {devices/lab_pin.sym} 220 -1230 0 1 {name=l97 sig_type=std_logic lab=q_drive}
 C {devices/lab_pin.sym} 180 -1260 0 0 {name=l98 sig_type=std_logic lab=q_mirror}
 C {devices/lab_pin.sym} 220 -1290 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 -1260 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {as A3} 260 -1280 0 0 0.25 0.25 {}
+T {as B3} 260 -1280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -1260 0 0 {name=C5
 L=1
-W=10
-nf=1
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -480,7 +480,7 @@ C {devices/lab_pin.sym} 640 -1290 0 1 {name=l101 sig_type=std_logic lab=q_tail}
 C {devices/lab_pin.sym} 600 -1260 0 0 {name=l102 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 640 -1230 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 -1260 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {20 uA for 10 pF} 680 -1280 0 0 0.25 0.25 {}
+T {80 uA, slews the 100 pF Q integrator by 0.7 V in 0.9 us} 680 -1280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -1260 0 0 {name=C6
 L=0.15
 W=1

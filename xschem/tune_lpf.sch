@@ -9,6 +9,7 @@ C {devices/iopin.sym} -200 -40 0 0 {name=p2 lab=rc1}
 C {devices/ipin.sym} -200 -80 0 0 {name=p3 lab=narrow}
 C {devices/iopin.sym} -200 -120 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -200 -160 0 0 {name=p5 lab=vss}
+C {devices/ipin.sym} -200 -200 0 0 {name=p6 lab=rst_n}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -60 0 0 {name=IN
 L=0.15
 W=0.42
@@ -46,8 +47,8 @@ C {devices/lab_pin.sym} 640 -90 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 -60 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {gear inverter} 680 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -60 0 0 {name=RN1
-L=1
-W=0.84
+L=4.2
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -58,15 +59,33 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -90 0 1 {name=l9 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 1060 -90 0 1 {name=l9 sig_type=std_logic lab=rc1}
 C {devices/lab_pin.sym} 1020 -60 0 0 {name=l10 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1060 -30 0 1 {name=l11 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 1060 -30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 -60 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {fixed half of R, about 30 kOhm near vc of 1 V at 1.8 V} 1100 -80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 -60 0 0 {name=RP1
-L=0.8
-W=1.5
+T {fixed half of R, about 32 kOhm at tt: the zero resistor sits under C1 with its source on vss, so its overdrive is vdd less Vt and it rises where mobility and vdd fall, as the PD and VCO gains do} 1100 -80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -60 0 0 {name=RN2
+L=4.2
+W=0.5
 nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -90 0 1 {name=l13 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 1440 -60 0 0 {name=l14 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1480 -30 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -60 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {switched half of R, off in the narrow gear} 1520 -80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -260 0 0 {name=C10
+L=20
+W=60
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -76,13 +95,193 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -30 0 1 {name=l13 sig_type=std_logic lab=vc}
-C {devices/lab_pin.sym} 1440 -60 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1480 -90 0 1 {name=l15 sig_type=std_logic lab=rc1}
-C {devices/lab_pin.sym} 1480 -60 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {fixed half of R, pfet side, takes over above 1.1 V} 1520 -80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -260 0 0 {name=RN2
-L=1
+C {devices/lab_pin.sym} 220 -230 0 1 {name=l17 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 180 -260 0 0 {name=l18 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 220 -290 0 1 {name=l19 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 220 -260 0 1 {name=l20 sig_type=std_logic lab=rc1}
+T {C1, about 9.5 pF: the n-well in accumulation under a gate at vc, well on rc1 near 0 V} 260 -280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -260 0 0 {name=C11
+L=20
+W=60
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -230 0 1 {name=l21 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 600 -260 0 0 {name=l22 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 640 -290 0 1 {name=l23 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 640 -260 0 1 {name=l24 sig_type=std_logic lab=rc1}
+T {C1, about 9.5 pF} 680 -280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -260 0 0 {name=C12
+L=20
+W=60
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -230 0 1 {name=l25 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 1020 -260 0 0 {name=l26 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 1060 -290 0 1 {name=l27 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 1060 -260 0 1 {name=l28 sig_type=std_logic lab=rc1}
+T {C1, about 9.5 pF} 1100 -280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -260 0 0 {name=C13
+L=20
+W=60
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -230 0 1 {name=l29 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 1440 -260 0 0 {name=l30 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 1480 -290 0 1 {name=l31 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 1480 -260 0 1 {name=l32 sig_type=std_logic lab=rc1}
+T {C1, about 9.5 pF} 1520 -280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -460 0 0 {name=C14
+L=20
+W=60
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -430 0 1 {name=l33 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 180 -460 0 0 {name=l34 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 220 -490 0 1 {name=l35 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 220 -460 0 1 {name=l36 sig_type=std_logic lab=rc1}
+T {C1, about 9.5 pF} 260 -480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -460 0 0 {name=C15
+L=20
+W=60
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -430 0 1 {name=l37 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 600 -460 0 0 {name=l38 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 640 -490 0 1 {name=l39 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 640 -460 0 1 {name=l40 sig_type=std_logic lab=rc1}
+T {C1, about 9.5 pF} 680 -480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -460 0 0 {name=C16
+L=20
+W=60
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -430 0 1 {name=l41 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 1020 -460 0 0 {name=l42 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 1060 -490 0 1 {name=l43 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 1060 -460 0 1 {name=l44 sig_type=std_logic lab=rc1}
+T {C1, about 9.5 pF} 1100 -480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -460 0 0 {name=C17
+L=20
+W=60
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -430 0 1 {name=l45 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 1440 -460 0 0 {name=l46 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 1480 -490 0 1 {name=l47 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 1480 -460 0 1 {name=l48 sig_type=std_logic lab=rc1}
+T {C1, about 9.5 pF} 1520 -480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -660 0 0 {name=C18
+L=20
+W=60
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -630 0 1 {name=l49 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 180 -660 0 0 {name=l50 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 220 -690 0 1 {name=l51 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 220 -660 0 1 {name=l52 sig_type=std_logic lab=rc1}
+T {C1, about 9.5 pF} 260 -680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -660 0 0 {name=C19
+L=20
+W=60
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -630 0 1 {name=l53 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 600 -660 0 0 {name=l54 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 640 -690 0 1 {name=l55 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 640 -660 0 1 {name=l56 sig_type=std_logic lab=rc1}
+T {C1, about 9.5 pF} 680 -680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -660 0 0 {name=RI
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -690 0 1 {name=l57 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 1020 -660 0 0 {name=l58 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} 1060 -630 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 -660 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {reset inverter} 1100 -680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -660 0 0 {name=RIP
+L=0.15
 W=0.84
 nf=1
 mult=1
@@ -92,160 +291,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 220 -290 0 1 {name=l17 sig_type=std_logic lab=vc}
-C {devices/lab_pin.sym} 180 -260 0 0 {name=l18 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 220 -230 0 1 {name=l19 sig_type=std_logic lab=rc1}
-C {devices/lab_pin.sym} 220 -260 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {switched half of R, off in the narrow gear} 260 -280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -260 0 0 {name=RP2
-L=0.8
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -230 0 1 {name=l21 sig_type=std_logic lab=vc}
-C {devices/lab_pin.sym} 600 -260 0 0 {name=l22 sig_type=std_logic lab=narrow}
-C {devices/lab_pin.sym} 640 -290 0 1 {name=l23 sig_type=std_logic lab=rc1}
-C {devices/lab_pin.sym} 640 -260 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {switched half of R, pfet side} 680 -280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -260 0 0 {name=C11
-L=20
-W=60
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -290 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 -260 0 0 {name=l26 sig_type=std_logic lab=rc1}
-C {devices/lab_pin.sym} 1060 -230 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 -260 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {C1, about 9 pF of gate in inversion} 1100 -280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -260 0 0 {name=C12
-L=20
-W=60
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -290 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1440 -260 0 0 {name=l30 sig_type=std_logic lab=rc1}
-C {devices/lab_pin.sym} 1480 -230 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1480 -260 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {C1, about 9 pF} 1520 -280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -460 0 0 {name=C13
-L=20
-W=60
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 220 -490 0 1 {name=l33 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 180 -460 0 0 {name=l34 sig_type=std_logic lab=rc1}
-C {devices/lab_pin.sym} 220 -430 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 -460 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {C1, about 9 pF} 260 -480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -460 0 0 {name=C14
-L=20
-W=60
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 640 -490 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 -460 0 0 {name=l38 sig_type=std_logic lab=rc1}
-C {devices/lab_pin.sym} 640 -430 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 640 -460 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {C1, about 9 pF} 680 -480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -460 0 0 {name=C15
-L=20
-W=60
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -490 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 -460 0 0 {name=l42 sig_type=std_logic lab=rc1}
-C {devices/lab_pin.sym} 1060 -430 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 -460 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {C1, about 9 pF} 1100 -480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -460 0 0 {name=C16
-L=20
-W=60
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -490 0 1 {name=l45 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1440 -460 0 0 {name=l46 sig_type=std_logic lab=rc1}
-C {devices/lab_pin.sym} 1480 -430 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1480 -460 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {C1, about 9 pF} 1520 -480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -660 0 0 {name=C17
-L=20
-W=60
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 220 -690 0 1 {name=l49 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 180 -660 0 0 {name=l50 sig_type=std_logic lab=rc1}
-C {devices/lab_pin.sym} 220 -630 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 -660 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {C1, about 62 pF in all at 1 V} 260 -680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -660 0 0 {name=C2
-L=20
-W=20
+C {devices/lab_pin.sym} 1480 -630 0 1 {name=l61 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 1440 -660 0 0 {name=l62 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} 1480 -690 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 -660 0 1 {name=l64 sig_type=std_logic lab=vdd}
+T {reset inverter} 1520 -680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -860 0 0 {name=RS
+L=0.15
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -256,8 +311,26 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -690 0 1 {name=l53 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 -660 0 0 {name=l54 sig_type=std_logic lab=vc}
-C {devices/lab_pin.sym} 640 -630 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 640 -660 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {C2, 3 pF, pole near 3 MHz in the wide gear} 680 -680 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 220 -890 0 1 {name=l65 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 180 -860 0 0 {name=l66 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 220 -830 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -860 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {holds C1's bottom plate on vss in reset, about 0.5 kOhm, so the clamp's preset of vc is across C1 when the reset ends} 260 -880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -860 0 0 {name=C2
+L=20
+W=13
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -890 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 -860 0 0 {name=l70 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 640 -830 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 -860 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {C2, 2 pF of gate in inversion, pole near 5 MHz in the wide gear} 680 -880 0 0 0.25 0.25 {}

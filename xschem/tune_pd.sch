@@ -358,8 +358,8 @@ C {devices/lab_pin.sym} 1060 -860 0 1 {name=l76 sig_type=std_logic lab=d_n}
 T {quad switch} 1100 -880 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 -860 0 0 {name=MKA0
 L=1
-W=16
-nf=1
+W=32
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -373,11 +373,11 @@ C {devices/lab_pin.sym} 1480 -890 0 1 {name=l77 sig_type=std_logic lab=line_a}
 C {devices/lab_pin.sym} 1440 -860 0 0 {name=l78 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1480 -830 0 1 {name=l79 sig_type=std_logic lab=xa0}
 C {devices/lab_pin.sym} 1480 -860 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {cascode, low vdsat} 1520 -880 0 0 0.25 0.25 {}
+T {cascodes, low vdsat} 1520 -880 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1060 0 0 {name=MLA0
-L=8
+L=4
 W=24
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -391,11 +391,11 @@ C {devices/lab_pin.sym} 220 -1090 0 1 {name=l81 sig_type=std_logic lab=xa0}
 C {devices/lab_pin.sym} 180 -1060 0 0 {name=l82 sig_type=std_logic lab=line_a}
 C {devices/lab_pin.sym} 220 -1030 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -1060 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {mirror unit, 192 um2 for matching} 260 -1080 0 0 0.25 0.25 {}
+T {two mirror units of 12/4, 96 um2 in all: the output copies half the line in the wide gear, and the line node stays near 5 pF so its pole sits near 4 MHz} 260 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -1060 0 0 {name=MKA1
 L=1
-W=48
-nf=3
+W=96
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -409,11 +409,11 @@ C {devices/lab_pin.sym} 640 -1090 0 1 {name=l85 sig_type=std_logic lab=line_a}
 C {devices/lab_pin.sym} 600 -1060 0 0 {name=l86 sig_type=std_logic lab=vcs}
 C {devices/lab_pin.sym} 640 -1030 0 1 {name=l87 sig_type=std_logic lab=xa1}
 C {devices/lab_pin.sym} 640 -1060 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {three cascodes, on in the narrow gear} 680 -1080 0 0 0.25 0.25 {}
+T {six cascodes, on in the narrow gear} 680 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -1060 0 0 {name=MLA1
-L=8
+L=4
 W=72
-nf=3
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -427,11 +427,11 @@ C {devices/lab_pin.sym} 1060 -1090 0 1 {name=l89 sig_type=std_logic lab=xa1}
 C {devices/lab_pin.sym} 1020 -1060 0 0 {name=l90 sig_type=std_logic lab=line_a}
 C {devices/lab_pin.sym} 1060 -1030 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 -1060 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {three mirror units, narrow gear divides by four} 1100 -1080 0 0 0.25 0.25 {}
+T {six mirror units, on in the narrow gear: the output copies an eighth} 1100 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 -1060 0 0 {name=MKB0
 L=1
-W=16
-nf=1
+W=32
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -445,11 +445,11 @@ C {devices/lab_pin.sym} 1480 -1090 0 1 {name=l93 sig_type=std_logic lab=line_b}
 C {devices/lab_pin.sym} 1440 -1060 0 0 {name=l94 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1480 -1030 0 1 {name=l95 sig_type=std_logic lab=xb0}
 C {devices/lab_pin.sym} 1480 -1060 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {cascode, low vdsat} 1520 -1080 0 0 0.25 0.25 {}
+T {cascodes, low vdsat} 1520 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1260 0 0 {name=MLB0
-L=8
+L=4
 W=24
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -463,11 +463,11 @@ C {devices/lab_pin.sym} 220 -1290 0 1 {name=l97 sig_type=std_logic lab=xb0}
 C {devices/lab_pin.sym} 180 -1260 0 0 {name=l98 sig_type=std_logic lab=line_b}
 C {devices/lab_pin.sym} 220 -1230 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -1260 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {mirror unit} 260 -1280 0 0 0.25 0.25 {}
+T {two mirror units} 260 -1280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -1260 0 0 {name=MKB1
 L=1
-W=48
-nf=3
+W=96
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -481,11 +481,11 @@ C {devices/lab_pin.sym} 640 -1290 0 1 {name=l101 sig_type=std_logic lab=line_b}
 C {devices/lab_pin.sym} 600 -1260 0 0 {name=l102 sig_type=std_logic lab=vcs}
 C {devices/lab_pin.sym} 640 -1230 0 1 {name=l103 sig_type=std_logic lab=xb1}
 C {devices/lab_pin.sym} 640 -1260 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {three cascodes, narrow gear} 680 -1280 0 0 0.25 0.25 {}
+T {six cascodes, narrow gear} 680 -1280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -1260 0 0 {name=MLB1
-L=8
+L=4
 W=72
-nf=3
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -499,7 +499,7 @@ C {devices/lab_pin.sym} 1060 -1290 0 1 {name=l105 sig_type=std_logic lab=xb1}
 C {devices/lab_pin.sym} 1020 -1260 0 0 {name=l106 sig_type=std_logic lab=line_b}
 C {devices/lab_pin.sym} 1060 -1230 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 -1260 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {three mirror units, narrow gear} 1100 -1280 0 0 0.25 0.25 {}
+T {six mirror units, narrow gear} 1100 -1280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 -1260 0 0 {name=MKM
 L=1
 W=16
@@ -519,8 +519,8 @@ C {devices/lab_pin.sym} 1480 -1230 0 1 {name=l111 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 1480 -1260 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {cascode, holds the unit at the diode's vds} 1520 -1280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1460 0 0 {name=MMB
-L=8
-W=24
+L=4
+W=9.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -535,11 +535,11 @@ C {devices/lab_pin.sym} 220 -1490 0 1 {name=l113 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 180 -1460 0 0 {name=l114 sig_type=std_logic lab=line_b}
 C {devices/lab_pin.sym} 220 -1430 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -1460 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {mirror unit, copies line_b} 260 -1480 0 0 0.25 0.25 {}
+T {output mirror unit, copies 0.4 of line_b} 260 -1480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -1460 0 0 {name=MPD
-L=4
-W=40
-nf=8
+L=2
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -553,11 +553,11 @@ C {devices/lab_pin.sym} 640 -1430 0 1 {name=l117 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 600 -1460 0 0 {name=l118 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 640 -1490 0 1 {name=l119 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 -1460 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {W/L 10 keeps vdsat near 0.1 V, L=4 for output resistance} 680 -1480 0 0 0.25 0.25 {}
+T {W/L 10 keeps vdsat near 0.1 V, L=2 keeps its gate near 1 pF so the pole stays above 5 MHz} 680 -1480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -1460 0 0 {name=MPO
-L=4
-W=40
-nf=8
+L=2
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -591,8 +591,8 @@ C {devices/lab_pin.sym} 1480 -1430 0 1 {name=l127 sig_type=std_logic lab=xo}
 C {devices/lab_pin.sym} 1480 -1460 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {cascode, saturated down to vc 0.4 V} 1520 -1480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1660 0 0 {name=MOA
-L=8
-W=24
+L=4
+W=9.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -607,7 +607,7 @@ C {devices/lab_pin.sym} 220 -1690 0 1 {name=l129 sig_type=std_logic lab=xo}
 C {devices/lab_pin.sym} 180 -1660 0 0 {name=l130 sig_type=std_logic lab=line_a}
 C {devices/lab_pin.sym} 220 -1630 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -1660 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {sinks line_a from vc; zero average at quadrature, sourcing when in phase} 260 -1680 0 0 0.25 0.25 {}
+T {output mirror unit, 9.6/4 against two 12/4 diodes: the wide gear delivers 0.4 of the line, about 1.8 uA/rad at ss and 100 C, so the wide crossover stays near 500 kHz with 50 degrees; its mismatch is not chopped, about 0.1 uA sigma} 260 -1680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -1660 0 0 {name=MI1
 L=0.15
 W=0.42

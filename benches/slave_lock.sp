@@ -1,0 +1,119 @@
+brotune from reset until lock, controls for the slave
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $LEVELS/brotune.spice
+.param fref=$FREF
+* seed current into U1's outputs: .noise of one unit gives 4 pA/rtHz differential at 5 MHz, over the 50 MHz of a 10 ns draw
+.param seed_amp=28n
+
+* supply ramp and host bias
+vsup vdd 0 pwl(0 0 1u {vdd})
+iib vdd ibias pwl(0 0 1u 10u)
+
+* reference clock, 1 ns edges through 50 Ohm
+vclk clk_src 0 pulse(0 {vdd} {0.5/fref} 1n 1n {0.5/fref-1n} {1/fref})
+rclk clk_src clk_ref 50
+
+* 230 mVpp differential square at the clock's frequency, through 1 kOhm each side
+vsqp sqp_src 0 pulse({0.9+0.0575} {0.9-0.0575} {0.5/fref} 1n 1n {0.5/fref-1n} {1/fref})
+vsqn sqn_src 0 pulse({0.9-0.0575} {0.9+0.0575} {0.5/fref} 1n 1n {0.5/fref-1n} {1/fref})
+rsqp sqp_src sq_p 1k
+rsqn sqn_src sq_n 1k
+
+* host reset, released at 3 us
+vrst rst_src 0 pwl(0 0 3u 0 3.001u {vdd})
+rrst rst_src rst_n 1k
+
+* slave input held at vcm through 10 kOhm
+rinp vcm in_p 10k
+rinn vcm in_n 10k
+
+xdut vdd 0 ibias clk_ref sq_p sq_n rst_n vcm vtn vqn in_p in_n out_p out_n lock brotune
+
+* slave output load: one unit's A input and 50 fF
+iload vdd ib_load pwl(0 0 1u 10u)
+xload out_p out_n vcm vcm load_p load_n vtn vqn vcm ib_load vdd 0 tune_unit
+cload_p out_p 0 50f
+cload_n out_n 0 50f
+rload load_p load_n 100k
+cl_lp load_p 0 2p
+cl_ln load_n 0 2p
+clock lock 0 10f
+
+* start-up seed
+iseed xdut.xcore.m1_p xdut.xcore.m1_n trrandom(1 10n 0 {seed_amp} 0)
+
+.tran 1n $TSTOP 0 4n uic
+
+.control
+set num_threads=1
+save v(vtn) v(vqn) v(vcm) v(xdut.vtap) v(lock)
+
+* lock is unknown until reset has acted, so its trigger is armed only after 5 us
+stop when time > 5u
+run
+delete all
+stop when v(lock) > $LOCK_LEVEL
+resume
+
+let last = length(time) - 1
+let lock_end = v(lock)[last]
+if lock_end > $LOCK_LEVEL
+  let lock_rise_us = time[last]*1e6
+
+  * five-period blocks until three in a row agree, since the gear change rings for a few us
+  let block = 5/$FREF
+  let vtn_blocks = vector(3)
+  let vqn_blocks = vector(3)
+  let vtn_band = 0
+  let vqn_band = 0
+  let blocks = 0
+  let settled = 0
+  let hold_end = time[last] + block
+  repeat $MAX_BLOCKS
+    delete all
+    stop when time > $&hold_end
+    resume
+    let last = length(time) - 1
+    let span_end = time[last]
+    if span_end < hold_end
+      break
+    end
+    let span_start = span_end - block
+    meas tran vtn_block avg v(vtn) from=$&span_start to=$&span_end
+    meas tran vqn_block avg v(vqn) from=$&span_start to=$&span_end
+    let vtn_blocks[0] = vtn_blocks[1]
+    let vtn_blocks[1] = vtn_blocks[2]
+    let vtn_blocks[2] = vtn_block
+    let vqn_blocks[0] = vqn_blocks[1]
+    let vqn_blocks[1] = vqn_blocks[2]
+    let vqn_blocks[2] = vqn_block
+    let blocks = blocks + 1
+    let vtn_band = maximum(vtn_blocks) - minimum(vtn_blocks)
+    let vqn_band = maximum(vqn_blocks) - minimum(vqn_blocks)
+    if blocks >= 3 & vtn_band < $VTN_BAND & vqn_band < $VQN_BAND
+      let settled = 1
+      break
+    end
+    let hold_end = span_end + block
+  end
+
+  if settled = 1
+    meas tran vtn_avg avg v(vtn) from=$&span_start to=$&span_end
+    meas tran vqn_avg avg v(vqn) from=$&span_start to=$&span_end
+    meas tran vcm_avg avg v(vcm) from=$&span_start to=$&span_end
+    meas tran vtap_avg avg v(xdut.vtap) from=$&span_start to=$&span_end
+    meas tran vtn_pp pp v(vtn) from=$&span_start to=$&span_end
+    meas tran lock_min min v(lock) from=$&span_start to=$&span_end
+    let vtn_ripple_mv = vtn_pp*1e3
+    let tran_end_us = span_end*1e6
+    print lock_rise_us tran_end_us lock_min
+    print vtn_avg vqn_avg vcm_avg vtap_avg vtn_ripple_mv
+  else
+    let unsettled_blocks = blocks
+    let vtn_swing_mv = vtn_band*1e3
+    print lock_rise_us unsettled_blocks vtn_swing_mv
+  end
+end
+.endc
+.end

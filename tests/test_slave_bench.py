@@ -1,0 +1,218 @@
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "slave_bench.py"
+
+spec = importlib.util.spec_from_file_location("slave_bench", SCRIPT)
+slave_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(slave_bench)
+
+VDD = 1.8
+LOCKED = {"lock_rise_us": 30.5, "tran_end_us": 36.5, "lock_min": VDD, "vtn_avg": 1.1335, "vqn_avg": 0.6137,
+          "vcm_avg": 1.0514, "vtap_avg": 0.7307, "vtn_ripple_mv": 1.0}
+UNIT = {"unit_fu_hz": 5.0e6, "unit_fu_up_hz": 5.2e6}
+
+# stand-in for ngspice: prints the canned log of its deck and, for the ac deck, writes a
+# Butterworth response with the f0 and Q given in the environment
+FAKE_NGSPICE = """#!{python}
+import math, os, sys
+import numpy as np
+deck = sys.argv[-1]
+name = deck[:-3]
+print(open(os.environ["FAKE_" + name.upper()]).read())
+if name == "slave_ac" and "FAKE_Q" in os.environ:
+    f0, q = float(os.environ["FAKE_F0"]), float(os.environ["FAKE_Q"])
+    freq = np.logspace(5, 8, 301)
+    s = 2j * np.pi * freq
+    w0 = 2 * np.pi * f0
+    h = -1.42 * w0**2 / (s**2 + s * w0 / q + w0**2)
+    with open("slave_ac.dat", "w") as handle:
+        handle.write(" frequency hmag hph\\n")
+        for row in zip(freq, np.abs(h), np.unwrap(np.angle(h))):
+            handle.write(" %.8e %.8e %.8e\\n" % row)
+sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
+"""
+
+
+def log_text(figures, extra=""):
+    return extra + "".join(f"{name} = {value:e}\n" for name, value in figures.items())
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    fake.chmod(0o755)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    image = tmp_path / "lock_detect.vvp"
+    image.write_text("")
+    monkeypatch.setattr(slave_bench, "COSIM_IMAGE", image)
+
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    monkeypatch.setenv("FAKE_F0", "5e6")
+    monkeypatch.setenv("FAKE_Q", str(1 / math.sqrt(2)))
+
+    def set_logs(lock, unit, lock_extra="", unit_extra=""):
+        (tmp_path / "lock.log").write_text(log_text(lock, lock_extra))
+        (tmp_path / "ac.log").write_text(log_text(unit, unit_extra))
+        monkeypatch.setenv("FAKE_SLAVE_LOCK", str(tmp_path / "lock.log"))
+        monkeypatch.setenv("FAKE_SLAVE_AC", str(tmp_path / "ac.log"))
+
+    set_logs(LOCKED, UNIT)
+    bench.set_logs = set_logs
+    bench.folder = folder
+    return bench
+
+
+def run(capsys):
+    code = slave_bench.main()
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, err
+
+
+def test_known_answer(bench, capsys):
+    code, figures, _ = run(capsys)
+
+    assert code == 0
+    assert figures["q"] == pytest.approx(1 / math.sqrt(2), rel=3e-3)
+    assert figures["fc_err_pct"] == pytest.approx(0, abs=0.1)
+    assert figures["f0_mhz"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["unit_fu_mhz"] == pytest.approx(5.0)
+    assert figures["unit_dfdvtn_mhz_per_v"] == pytest.approx(20.0)
+    # 1 mV of ripple at 20 MHz/V on 5 MHz
+    assert figures["vtn_ripple_pct"] == pytest.approx(0.4)
+    assert figures["vtn_v"] == pytest.approx(1.1335)
+    assert figures["lock_rise_us"] == pytest.approx(30.5)
+
+
+def test_held_controls_reach_the_ac_deck(bench, capsys):
+    code, _, _ = run(capsys)
+    deck = (bench.folder / "slave_ac.sp").read_text()
+
+    assert code == 0
+    assert "vhtn htn 0 1.133500" in deck
+    assert "vhqn hqn 0 0.613700" in deck
+    assert "alter vhtn dc = 1.143500" in deck
+    assert f".option seed={3 + slave_bench.AC_SEED_OFFSET}" in deck
+    assert str(bench.folder / "cells.spice") in deck
+    assert "$" not in deck.replace("$&", "")
+
+
+def test_cutoff_error_has_its_sign(bench, capsys, monkeypatch):
+    monkeypatch.setenv("FAKE_F0", "4.8e6")
+    code, figures, _ = run(capsys)
+
+    assert code == 0
+    assert figures["fc_dev_pct"] == pytest.approx(-4.0, abs=0.1)
+    assert figures["fc_err_pct"] == pytest.approx(4.0, abs=0.1)
+
+
+def test_lock_that_never_rises_fails(bench, capsys):
+    unlocked = {name: value for name, value in LOCKED.items() if name == "lock_min"}
+    bench.set_logs(unlocked, UNIT)
+    code, figures, err = run(capsys)
+
+    assert code != 0 and not figures
+    assert "lock did not rise" in err
+
+
+def test_controls_that_never_settle_fail(bench, capsys):
+    bench.set_logs({"lock_rise_us": 30.5, "unsettled_blocks": 30, "vtn_swing_mv": 12.5}, UNIT)
+    code, figures, err = run(capsys)
+
+    assert code != 0 and not figures
+    assert "did not settle" in err and "12.50 mV" in err
+
+
+def test_lock_lost_in_the_span_fails(bench, capsys):
+    bench.set_logs(dict(LOCKED, lock_min=0.2), UNIT)
+    code, figures, err = run(capsys)
+
+    assert code != 0 and not figures
+    assert "lock fell" in err
+
+
+def test_unit_that_slows_with_vtn_fails(bench, capsys):
+    bench.set_logs(LOCKED, {"unit_fu_hz": 5.0e6, "unit_fu_up_hz": 4.9e6})
+    code, figures, err = run(capsys)
+
+    assert code != 0 and not figures
+    assert "does not rise" in err
+
+
+@pytest.mark.parametrize("extra", ["Error: measure vtn_avg failed\n", " meas tran vtn_pp pp v(vtn) failed!\n",
+                                   "doAnalyses: TRAN:  Timestep too small; time = 2.1e-05\n"])
+def test_ngspice_error_fails(bench, capsys, extra):
+    bench.set_logs(LOCKED, UNIT, lock_extra=extra)
+    code, figures, err = run(capsys)
+
+    assert code != 0 and not figures
+    assert "slave_lock.sp" in err
+
+
+def test_ngspice_exit_code_fails(bench, capsys, monkeypatch):
+    monkeypatch.setenv("FAKE_EXIT", "1")
+    code, figures, err = run(capsys)
+
+    assert code != 0 and not figures
+    assert "exited with 1" in err
+
+
+def test_missing_ac_figure_fails(bench, capsys):
+    bench.set_logs(LOCKED, {"unit_fu_hz": 5.0e6})
+    code, figures, err = run(capsys)
+
+    assert code != 0 and not figures
+    assert "unit_fu_up_hz" in err
+
+
+def test_unstable_slave_fails(bench, capsys, monkeypatch):
+    monkeypatch.setenv("FAKE_Q", "-0.7")
+    code, figures, err = run(capsys)
+
+    assert code != 0 and not figures
+    assert "not a stable lowpass" in err
+
+
+def test_garbled_figure_is_not_read(bench, capsys):
+    bench.set_logs({name: value for name, value in LOCKED.items() if name != "vqn_avg"}, UNIT,
+                   lock_extra="vqn_avg = 6.1x7e-01\n")
+    code, figures, err = run(capsys)
+
+    assert code != 0 and not figures
+    assert "vqn_avg" in err
+
+
+def test_missing_lock_detector_image_fails(bench, capsys, monkeypatch, tmp_path):
+    monkeypatch.setattr(slave_bench, "COSIM_IMAGE", tmp_path / "absent.vvp")
+    code, figures, err = run(capsys)
+
+    assert code != 0 and not figures
+    assert "make cosim" in err
+
+
+def test_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True)
+
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr

@@ -187,3 +187,10 @@ loop-budget: $(NETLISTS)
 .PHONY: long-reset
 long-reset: setup all layout
 	signoff sim signoff/brotune.toml tuner --corner tt --at fref=5e6 --at trst=100e-6 --out build/signoff/long_reset
+
+# the lock transient at the four corners and 5 MHz, from the last signoff run
+TUNER_RUNS := build/signoff/brotune/spec/tuner
+.PHONY: tuner-corners-png
+tuner-corners-png:
+	$(PYTHON) scripts/plot_tuner.py $(foreach c,tt ss_cold ss_hot ff_cold,--label $(c)) $(foreach c,tt ss_cold ss_hot ff_cold,$(TUNER_RUNS)/$(c)_fref_5000000.0/tuner.dat) \
+		--fref 5e6 --out doc/tuner_corners.png

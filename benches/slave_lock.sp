@@ -76,7 +76,10 @@ if lock_end > $LOCK_LEVEL
     resume
     let last = length(time) - 1
     let span_end = time[last]
-    if span_end < hold_end
+    * the stop can come one time step before hold_end, so only a run that ended early
+    * (short of half a block) ends the search
+    let short_end = hold_end - 0.5*block
+    if span_end < short_end
       break
     end
     let span_start = span_end - block

@@ -4,7 +4,7 @@ brotune datasheet
 brotune locks a quadrature oscillator of two integrator units to the reference clock and holds
 its amplitude at 325 mVpp differential. The gm bus ``vtn`` and the Q bus ``vqn`` that achieve
 this tune the slave biquad and any other channel built from the same unit. Every figure below
-is from the schematic netlists (no cell is drawn yet) and names the run that made it.
+names the run that made it and whether it comes from the schematic cells or the extracted unit.
 
 Ports
 -----
@@ -60,28 +60,38 @@ cancels the unit's excess phase. Each output carries 2.0 pF of ``cap_mim_m3_1``.
 common-mode loop senses both outputs against ``vcm`` in two nfet pairs and drives about a
 fifth of the load current.
 
-The phase detector multiplies ``m1`` by the buffered clock. Its average output current,
-4.3 uA/rad at tt in the wide gear and a quarter of that in the narrow gear, is integrated in
-the loop filter: two switched transmission-gate halves of R, about 62 pF of C1 at 1 V (from the
-cell's AC impedance, schematic) and 3 pF of C2, all MOS. The V/I converter is a degenerated pair that compares ``vc`` with ``vc_mid``; its output
-current flows through a diode stack into ``vtn``, and a quarter of it feeds the Q steering pair.
-At the preset, ``vc`` equals ``vc_mid`` and the 1:3 steering pair passes a quarter of that
-quarter, so the start-up lag scales with the units' gm.
+The phase detector multiplies ``m1`` by the buffered clock. Its output mirror passes 0.4 of
+the line current in the wide gear and 0.1 in the narrow gear, 1.7 uA/rad and 0.43 uA/rad at tt
+(loop budget, schematic). The loop filter is C2 (2 pF) on ``vc`` in parallel with C1 (about
+98 pF, ten pfets in accumulation) in series with R. R sits under C1: two nfets from C1's
+bottom plate to ``vss``, gated from ``vdd`` and from the gear, 17 kOhm wide and 35 kOhm narrow at
+tt. With its source on ``vss`` the resistor's overdrive is the supply less a threshold, so it
+rises at the slow corners, where the phase detector and the VCO gain fall. The V/I converter
+is a degenerated pair with unequal tails that compares ``vc`` with ``vc_mid`` above a floor of
+1.5 uA. Its output builds ``vtn`` as the units see it: a follower at the A pair's density, a
+triode nfet gated from ``vdd`` and a diode of the degeneration's length. A copy of the output
+feeds the Q steering pair. The reference side of the pair is three times the ``vc`` side, so
+the preset ``vc`` = ``vc_mid`` starts the master close to 5 MHz at every corner.
 
 The amplitude loop squares ``m1`` and the reference square in two identical detectors whose
 inputs are AC-coupled onto the bias tap ``vtap``. Cascodes hold both detector drains at one
-voltage. The reference current is mirrored against the oscillator's on the error node, which
-drives the Q steering pair through a ripple filter; a proportional resistor and 52 pF form the
-PI integrator.
+voltage. The reference current is mirrored against the oscillator's on the error node
+``qint``, the top plate of the PI integrator: about 100 pF of pfets in accumulation over a
+30 kOhm nfet to ``vss``, arranged like the loop filter. The error node drives the Q steering
+pair through a ripple filter. A second pair of detector outputs feeds a one-sided fast path:
+when the oscillator's mean square passes 1.15 times the reference's, it pulls ``vqn`` low and
+unwinds the integrator.
 
-While ``rst_n`` is low, followers powered only in reset hold ``vc`` and the R-C1 node at
-``vc_mid`` and the Q integrator at ``vtap``. The lock detector counts ``vco_clk`` over 64
+While ``rst_n`` is low, followers powered only in reset hold ``vc`` at ``vc_mid`` and ``qint``
+at ``vtap``, switches hold the bottom plates of C1 and of the Q integrator on ``vss``, the
+phase detector's bias is off, the detectors' inputs sit at ``vtap``, and MOS switches short the
+differential outputs of U1 and U2. The lock detector counts ``vco_clk`` over 64
 reference cycles and raises ``lock`` after two windows within 64 +-1.
 
 Figures
 -------
 
-.. list-table:: Tuner and slave, ``signoff run signoff/brotune.toml``, schematic
+.. list-table:: Tuner and slave, ``signoff run signoff/brotune.toml``: the extracted ``tune_unit`` in master and slave, the other cells from their schematics
    :header-rows: 1
 
    * - Figure
@@ -90,59 +100,467 @@ Figures
      - ss_hot
      - ff_cold
    * - locked at 4.5 / 5.0 / 5.5 MHz
-     - yes / yes / yes (0.9 % low)
-     - no / no / no
-     - yes / no / no
-     - no / yes / yes
-   * - settle time at 5 MHz (us)
-     - 32.4
-     - n/a
-     - n/a
-     - 24.2
-   * - lock rising at 5 MHz (us)
-     - 30.5
-     - n/a
-     - n/a
-     - 56.1
+     - yes / yes / yes
+     - yes / yes / yes
+     - yes / yes / yes
+     - yes / yes / yes
+   * - settle time at 4.5 / 5.0 / 5.5 MHz (us, from power-up)
+     - 11.1 / 9.5 / 10.7
+     - 20.8 / 12.4 / 34.3
+     - 15.5 / 13.2 / 20.5
+     - 14.6 / 8.6 / 10.1
+   * - lock rising at 4.5 / 5.0 / 5.5 MHz (us)
+     - 47.7 / 30.5 / 39.5
+     - 47.7 / 43.3 / 39.5
+     - 47.7 / 30.5 / 39.5
+     - 47.7 / 30.5 / 39.5
+   * - frequency peak-to-peak after lock at 4.5 / 5.0 / 5.5 MHz (%)
+     - 0.040 / 0.171 / 0.016
+     - 0.034 / 0.072 / 0.032
+     - 0.028 / 0.175 / 0.024
+     - 0.048 / 0.095 / 0.023
    * - amplitude at 5 MHz (mVpp)
-     - 331.3
-     - 1645.2
-     - 328.7
-     - 337.8
-   * - start-up peak at 5 MHz (mVpp)
-     - 555
-     - 1702
-     - 786
-     - 489
+     - 332.7
+     - 319.4
+     - 328.5
+     - 340.3
+   * - start-up peak at 4.5 / 5.0 / 5.5 MHz (mVpp)
+     - 507 / 504 / 607
+     - 603 / 435 / 605
+     - 593 / 539 / 576
+     - 514 / 439 / 471
    * - ``vc`` preset error at release (mV)
-     - 1.2
-     - -38.5
-     - -1.2
-     - 2.5
+     - 0.7
+     - -4.3
+     - -1.3
+     - 1.9
    * - supply current at 5 MHz (mA)
-     - 0.952
-     - 0.884
-     - 0.941
-     - 0.959
-   * - slave cutoff (MHz) and Q
-     - 4.64, 0.667
-     - 5.15, 0.666
-     - 4.15, 0.674
-     - 4.46, 0.657
+     - 1.182
+     - 1.135
+     - 1.168
+     - 1.199
+   * - slave -3 dB frequency, -90 degree frequency (MHz) and Q
+     - 4.568, 4.828, 0.670
+     - 4.615, 4.801, 0.680
+     - 4.705, 4.921, 0.677
+     - 4.524, 4.791, 0.669
+   * - slave DC gain
+     - 1.546
+     - 1.381
+     - 1.447
+     - 1.724
+   * - ``vtn`` ripple at lock, peak-to-peak (mV)
+     - 1.01
+     - 0.82
+     - 0.48
+     - 1.33
    * - one unit's f_u at the held controls (MHz)
-     - 5.029
-     - 4.880
-     - 4.278
-     - 5.168
+     - 5.181
+     - 4.651
+     - 5.009
+     - 5.664
    * - common-mode loop phase margin (deg)
-     - 74.9
-     - 80.5
-     - 78.8
-     - 71.5
+     - 68.8
+     - 75.2
+     - 73.8
+     - 64.6
 
-The slow corners do not lock at 5 MHz yet, so their slave figures follow an unlocked master. The
-slave's low Q at tt (0.667 against 0.706 from the pair ratio) sets its -3 dB point 7 % below
-5 MHz while its -90 degree frequency is 4.94 MHz. ``signoff/pending`` lists every row that is not met.
+The lock transient at 5 MHz at the four corners (``make tuner-corners-png`` from the runs of
+the table):
+
+.. image:: tuner_corners.png
+
+At every corner the frequency is inside 0.5 % within 15 us; the amplitude overshoots to 435 to
+540 mVpp, is pulled back by the fast path and then the PI loop, and settles from above over
+about 20 us (slowest at ff_cold, 340 mVpp at the end of the run). At ss_hot the amplitude rings
+twice before it settles. ``lock`` rises at the first possible window, 30.5 us, except at ss_cold,
+one window later. The slave's -3 dB point is 5.9 to 9.5 % low: its -90 degree frequency is 1.6 to
+4.2 % below 5 MHz and its Q is 0.669 to 0.680 against 0.697 from the pairs' small-signal ratio.
+``signoff/pending`` lists every row that is not met.
+
+Reset held for 100 us (``make long-reset``, tt, 5 MHz, same netlists): ``m1`` stays below
+0.3 mVpp in reset, the frequency settles 7.8 us after release, ``lock`` rises 27.5 us after it,
+the start-up peak is 564 mVpp and the locked amplitude 333 mVpp.
+
+Loop budgets
+------------
+
+Tuning range, frequency loop and amplitude loop from the block benches of
+``make loop-budget`` (``benches/blocks/budget_*.sp``, schematic cells, ``vc`` at the 5 MHz
+point of each corner). The plan's bound is in the second column. The PD gain is the average
+over a clock period from transients at two phase offsets; the loop gain multiplies it by the
+filter's impedance, the V/I's AC transfer with the whole ``vtn`` bus loaded, the PD's output
+mirror and the VCO gain of the range sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - plan
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - ``fu_vc_min_mhz``
+     - 
+     - 2.20712
+     - 1.91097
+     - 1.76048
+     - 2.885
+   * - ``fu_vc_max_mhz``
+     - 
+     - 10.5795
+     - 8.01757
+     - 6.90296
+     - 14.2742
+   * - ``false_low_margin_mhz``
+     - > 0
+     - 0.373787
+     - 0.0776367
+     - -0.0728533
+     - 1.05167
+   * - ``false_high_margin_mhz``
+     - > 0
+     - 2.9205
+     - 5.48243
+     - 6.59704
+     - -0.7742
+   * - ``vc_4m05_v``
+     - 
+     - 0.977501
+     - 1.0068
+     - 1.03288
+     - 0.912279
+   * - ``vc_6m05_v``
+     - 
+     - 1.09493
+     - 1.11226
+     - 1.22802
+     - 0.99919
+   * - ``pd_vc_low_v``
+     - 
+     - 0.125
+     - 0.105
+     - 0.145
+     - 0.115
+   * - ``pd_vc_high_v``
+     - 
+     - 1.675
+     - 1.495
+     - 1.475
+     - 1.865
+   * - ``vi_vc_low_v``
+     - 
+     - 0.925
+     - 0.925
+     - 0.875
+     - 0.925
+   * - ``vi_vc_high_v``
+     - 
+     - 1.375
+     - 1.225
+     - 1.325
+     - 1.375
+   * - ``vc_usable_low_v``
+     - 
+     - 0.925
+     - 0.925
+     - 0.875
+     - 0.925
+   * - ``vc_usable_high_v``
+     - 
+     - 1.375
+     - 1.225
+     - 1.325
+     - 1.375
+   * - ``fu_usable_low_mhz``
+     - 
+     - 3.25876
+     - 2.69442
+     - 2.37431
+     - 4.34026
+   * - ``fu_usable_high_mhz``
+     - 
+     - 9.48165
+     - 7.42907
+     - 6.62901
+     - 12.7791
+   * - ``vc_margin_low_v``
+     - >= 0.15
+     - 0.0525007
+     - 0.0818042
+     - 0.157877
+     - -0.0127213
+   * - ``vc_margin_high_v``
+     - >= 0.15
+     - 0.280073
+     - 0.11274
+     - 0.0969763
+     - 0.37581
+   * - ``q_null_missing_points``
+     - 
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``q_lead_vqn0_range_min_deg``
+     - > 0
+     - 2.55268
+     - 2.41379
+     - 3.03875
+     - 2.59241
+   * - ``q_lag_preset_range_min_deg``
+     - 
+     - 1.52321
+     - 1.20481
+     - -0.14829
+     - 1.60288
+   * - ``q_lag_preset_range_max_deg``
+     - 
+     - 2.68746
+     - 2.48896
+     - 1.74204
+     - 2.85254
+   * - ``vc_5m0_v``
+     - 
+     - 1.03235
+     - 1.05531
+     - 1.11762
+     - 0.95649
+   * - ``fu_lock_mhz``
+     - 
+     - 4.99989
+     - 5.00055
+     - 4.99935
+     - 4.9999
+   * - ``vtn_5m0_v``
+     - 
+     - 1.13393
+     - 1.12912
+     - 1.30292
+     - 1.03613
+   * - ``vqn_lock_v``
+     - 
+     - 0.593591
+     - 0.6331
+     - 0.577111
+     - 0.610689
+   * - ``kvco_mhz_per_v``
+     - 
+     - 17.2136
+     - 19.2252
+     - 10.6046
+     - 23.656
+   * - ``q_lead_vqn0_deg``
+     - > 0
+     - 3.84382
+     - 3.05353
+     - 3.67381
+     - 4.77663
+   * - ``vqn_preset_v``
+     - 
+     - 0.627904
+     - 0.666459
+     - 0.607884
+     - 0.629744
+   * - ``q_lag_preset_deg``
+     - 
+     - 3
+     - to
+     - 5
+     - 2.29654
+     - 2.20214
+     - 1.47552
+     - 1.70172
+   * - ``vqn_preset_reset_v``
+     - 
+     - 0.627904
+     - 0.66646
+     - 0.607884
+     - 0.629744
+   * - ``q_lag_preset_reset_deg``
+     - 
+     - 3
+     - to
+     - 5
+     - 2.29654
+     - 2.20226
+     - 1.47552
+     - 1.70172
+   * - ``q_slope_deg_per_v``
+     - 
+     - 58.931
+     - 56.008
+     - 44.224
+     - 82.075
+   * - ``lpf_wide_leak_us``
+     - 
+     - 0.0692558
+     - 0.0751883
+     - 0.0964792
+     - 0.0643408
+   * - ``lpf_wide_c_total_pf``
+     - 
+     - 99.1242
+     - 100.122
+     - 98.9038
+     - 98.9834
+   * - ``lpf_wide_c2_pf``
+     - 
+     - 2.09123
+     - 2.11048
+     - 2.08753
+     - 2.09293
+   * - ``lpf_wide_r_kohm``
+     - 
+     - 17.4711
+     - 18.4162
+     - 29.609
+     - 11.3801
+   * - ``lpf_wide_zero_khz``
+     - 
+     - 93.8818
+     - 88.1751
+     - 55.5198
+     - 144.343
+   * - ``lpf_narrow_leak_us``
+     - 
+     - 0.0307397
+     - 0.032757
+     - 0.0444236
+     - 0.0264318
+   * - ``lpf_narrow_c_total_pf``
+     - 
+     - 98.9904
+     - 99.9684
+     - 98.5271
+     - 98.9268
+   * - ``lpf_narrow_c2_pf``
+     - 
+     - 2.08414
+     - 2.10255
+     - 2.08135
+     - 2.08513
+   * - ``lpf_narrow_r_kohm``
+     - 
+     - 34.9373
+     - 36.8341
+     - 59.254
+     - 22.7527
+   * - ``lpf_narrow_zero_khz``
+     - 
+     - 47.0087
+     - 44.1508
+     - 27.8496
+     - 72.2311
+   * - ``pd_wide_ua_per_rad``
+     - 
+     - 1.71537
+     - 1.79802
+     - 1.40746
+     - 1.95875
+   * - ``pd_narrow_ua_per_rad``
+     - 
+     - 0.428455
+     - 0.447508
+     - 0.350921
+     - 0.490885
+   * - ``pd_quadrature_deg``
+     - 
+     - 269.234
+     - 268.579
+     - 268.568
+     - 269.535
+   * - ``pd_offset_mrad``
+     - 
+     - -10.0622
+     - -17.6375
+     - -21.0691
+     - -3.64562
+   * - ``vi_gain``
+     - 
+     - 0.810446
+     - 0.798708
+     - 0.91972
+     - 0.716325
+   * - ``pll_wide_fc_khz``
+     - >= 500
+     - 499.519
+     - 601.672
+     - 411.684
+     - 525.727
+   * - ``pll_wide_pm_deg``
+     - >= 50
+     - 55.7278
+     - 51.5126
+     - 50.9115
+     - 55.2983
+   * - ``pll_wide_outer_deg``
+     - <= 20
+     - 17.2421
+     - 21.9624
+     - 22.5396
+     - 14.934
+   * - ``pll_narrow_fc_khz``
+     - 
+     - 253.377
+     - 307.065
+     - 211.952
+     - 266.18
+   * - ``pll_narrow_pm_deg``
+     - >= 50
+     - 64.1451
+     - 61.984
+     - 61.4594
+     - 62.7827
+   * - ``pll_narrow_outer_deg``
+     - <= 20
+     - 8.88981
+     - 11.5165
+     - 11.9521
+     - 7.58448
+   * - ``det_gain_ua_per_v``
+     - 
+     - 2.18025
+     - 4.86655
+     - 2.41465
+     - 2.23262
+   * - ``amp_balance_mvpp``
+     - 
+     - 324.651
+     - 322.978
+     - 323.401
+     - 325.784
+   * - ``qamp_gain_mohm``
+     - 
+     - 7.76204
+     - 6.73426
+     - 7.54268
+     - 6.49557
+   * - ``dsigma_dvqn_per_us_v``
+     - 
+     - 32.3118
+     - 30.7132
+     - 24.2454
+     - 45.0018
+   * - ``amp_fc_khz``
+     - 
+     - 125.879
+     - 246.445
+     - 162.356
+     - 122.942
+   * - ``amp_pm_deg``
+     - >= 50
+     - 61.3355
+     - 48.9572
+     - 60.575
+     - 54.6906
+   * - ``amp_fc_ratio``
+     - >= 3
+     - 2.01286
+     - 1.24598
+     - 1.30548
+     - 2.16509
 
 Block benches
 -------------

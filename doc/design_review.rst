@@ -3,8 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading and arithmetic only. The table
 keeps each finding that held, with its failing case, its severity, the fix taken into the plan
-and what now covers it. A later review of the plan added the last three rows (S1 to S3). Rows
-marked *open* are not yet covered by a passing run and stand in ``signoff/pending``.
+and what now covers it. A later review of the plan added rows S1 to S3. A second round, read from the first
+circuit's waveforms (C1 to C7, measured) and worked from the revised plan (D1 to D5,
+arithmetic), added the last twelve rows. Rows marked *open* are not yet covered by a passing
+run and stand in ``signoff/pending``. Block budgets are from ``make loop-budget`` on the
+schematic cells; tuner and slave figures are from ``signoff run signoff/brotune.toml`` with the
+extracted unit in master and slave.
 
 .. list-table::
    :header-rows: 1
@@ -102,19 +106,109 @@ marked *open* are not yet covered by a passing run and stand in ``signoff/pendin
        cancels the 1.3 uA pull-in current at a 1.9 MHz offset; no acquisition run includes
        mismatch.
      - High
-     - ``tune_pd`` uses cascoded, long output mirrors; 20 mismatch samples at tt give
-       0.066 uA sigma.
+     - ``tune_pd`` uses cascoded output mirrors; 20 mismatch samples at tt give 0.064 uA
+       sigma in the wide gear and 0.019 uA in the narrow one (``make pd-offset-mc``, after the
+       mirror became 12/4 units with a 0.4 output).
      - ``make pd-offset-mc``; mismatch acquisitions from reset at ss_hot 5.5 MHz and
        ff_cold 4.5 MHz (*open*: not run yet).
    * - S2
      - A host reset held for 100 us lets the oscillator grow from the Q preset while the Q
        integrator is clamped, and releases it overdriven.
      - High
-     - To be built: the unit outputs shorted by MOS switches while ``rst_n`` is low.
-     - *Open*: not built; a long-reset tuner run is listed in ``signoff/pending``.
+     - MOS switches (``tune_short``) short the differential outputs of U1 and U2 while
+       ``rst_n`` is low; the phase detector's bias is off and the detectors sit at ``vtap``.
+     - ``make long-reset`` (tt, 5 MHz, reset released at 100 us, schematic cells with the
+       extracted unit): ``m1`` stays below 0.3 mVpp in reset, the frequency settles 7.8 us
+       after release, ``lock`` rises 27.5 us after it, peak 564 mVpp, 333 mVpp locked.
    * - S3
      - At 4.5 MHz a run of 85 us can end before ``lock`` rises, so a settle figure would pass
        with the narrow gear never used.
      - Medium
      - ``settle_us`` is printed only when ``lock`` is high at the end of the record.
      - ``tests/test_measure.py``; tuner bench at 4.5 and 5.5 MHz.
+   * - C1
+     - The wide gear limit-cycles: the 8-cycle frequency swings by about 3 % at about 1 MHz
+       until ``lock`` rises.
+     - High
+     - Loop budgets from block benches at every corner (``make loop-budget``). They showed no
+       margin at all (-84 to +25 degrees): a rail-gated filter resistor, a VCO gain twice the
+       first circuit's and a slow PD mirror. The resistor now sits under C1 on ``vss``, the PD
+       passes 0.4 of its line, the mirror units are 12/4
+       (``doc/failures/loop_filter_rail_gated.rst``).
+     - Wide gear 49 to 56 degrees, narrow 60 to 64 (budget); row ``freq_pp`` at every corner
+       and reference (*open* where listed in ``signoff/pending``).
+   * - C2
+     - The slave's sigma measured the limit cycle, reading ``vtn`` at 18 to 20 us.
+     - High
+     - The slave bench runs from reset until ``lock`` has risen and averages the controls over
+       five reference periods once three successive averages agree.
+     - ``slave_fc_sigma`` (*open*).
+   * - C3
+     - The amplitude loop rings at ss_hot and winds up at ss_cold.
+     - High
+     - Detectors and ``tune_qamp`` held in reset, the Q integrator preset by an 80 uA
+       follower, the integrator as pfets in accumulation over a resistor on ``vss``
+       (``doc/failures/q_integrator_cold.rst``), and the fast path of D1.
+     - Amplitude loop 49 to 61 degrees (budget); ``amplitude`` and ``function`` at every
+       corner.
+   * - C4
+     - The V/I runs out of headroom at ss_hot.
+     - High
+     - V/I with a floor and a corner-tracking ceiling (``doc/failures/vi_range.rst``); the
+       tuning-range bench (``make tuning-range``) prints the range and both false-lock margins.
+     - ``function`` at ss_hot (met); the ``vc`` margin of 0.15 V is not held at ff_cold and
+       tt (*open*, ``vc_margin``).
+   * - C5
+     - The slave's Q is 5.7 % low at the master's own controls.
+     - High
+     - The slave bench biases the channel from ``tune_bias`` as on chip. Isolating the
+       comparator's or the phase detector's inputs from ``m1`` moves the locked ``vtn`` by
+       0.2 mV and ``vqn`` by 0.3 mV (tuner at tt, schematic cells, extracted unit), so their
+       kickback is not the cause. One unit at the locked controls has a transconductance 2.8 %
+       higher at 325 mVpp than at small signal (describing-function bench, tt), which accounts
+       for most of the slave's low f0; the low Q is not explained by the unit's linear
+       admittances, which predict 0.72.
+     - ``slave_fc``, ``slave_q`` (*open*).
+   * - C6
+     - The unit itself runs out of gm at ss_hot.
+     - High
+     - Pairs, tails and loads scaled by 1.3 (``doc/failures/unit_gm_ss_hot.rst``).
+     - Tuning-range bench at ss_hot; ``function`` at ss_hot.
+   * - C7
+     - The loops' MOS resistors are gated from the supply with their channels near mid-supply.
+     - High
+     - The loop filter's and the Q integrator's resistors sit under their capacitors with
+       their sources on ``vss``, so their overdrive is the supply less a threshold. This is
+       not the replica-held conductance of the plan: the filter resistor still spans 11 to
+       30 kOhm over the corners, chosen to track the PD and VCO gains.
+     - Loop budgets at every corner; the V/I's and the ripple filters' resistors are still
+       rail-gated near mid-supply (*open*).
+   * - D1
+     - A linear PI cannot hold the start-up overshoot.
+     - High
+     - One-sided fast path in ``tune_qamp`` above 1.15 times the reference mean square.
+     - ``amp_peak_mvpp`` 500 to 600 mVpp against the plan's 30 % (*open*,
+       ``startup_overshoot``); ``m1`` does not clip at any corner that ran.
+   * - D2
+     - The capacitor rule bounded the wrong nodes.
+     - Medium
+     - Slave dummies for the detector, the PD and comparator gates and the reset switches.
+     - Load table from the extracted unit (*open*: not built).
+   * - D3
+     - Run lengths ignored the lock windows.
+     - Medium
+     - The 4.5 MHz tuner runs last 100 us; the peak-to-peak span starts 5 us after ``lock``.
+     - Tuner bench; README run time.
+   * - D4
+     - The slave's AC took the controls at one instant.
+     - Medium
+     - Controls averaged over five reference periods; ``vtn`` ripple printed.
+     - Slave bench, ``vtn_ripple_mv``.
+   * - D5
+     - A current limit cannot bound the range to 3.0 to 7.5 MHz.
+     - Medium
+     - The V/I's floor and ceiling keep the master between the false-lock points; the
+       tuning-range bench prints both margins.
+     - ``make tuning-range``: both margins positive at tt; at ss_hot the floor is 0.07 MHz
+       below the low false-lock point and at ff_cold the ceiling 0.8 MHz above the high one
+       (*open*, ``false_lock_margin``).

@@ -13,7 +13,8 @@ from measure import FREQ_CYCLES, MeasureError, read_wrdata, rising_crossings  # 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("file", help="tuner.dat written by the tuner testbench")
+    parser.add_argument("file", nargs="+", help="tuner.dat written by the tuner testbench, one or more runs")
+    parser.add_argument("--label", action="append", default=[], help="legend name of each run, in order")
     parser.add_argument("--fref", type=float, required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
@@ -22,30 +23,33 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    try:
-        time, m1, lock = read_wrdata(args.file, ["time", "m1", "lock"])
-    except MeasureError as error:
-        print(f"plot_tuner.py: {error}", file=sys.stderr)
-        return 1
-    edges = rising_crossings(time, m1, 0.0)
-    if len(edges) <= FREQ_CYCLES:
-        print(f"plot_tuner.py: {args.file}: the oscillator did not start", file=sys.stderr)
-        return 1
-
-    # 8-cycle frequency and per-cycle peak-to-peak
-    freq = FREQ_CYCLES / (edges[FREQ_CYCLES:] - edges[:-FREQ_CYCLES])
-    bounds = np.searchsorted(time, edges)
-    spans = (np.maximum.reduceat(m1, bounds) - np.minimum.reduceat(m1, bounds))[:-1]
-
     figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(6, 5), dpi=90)
-    top.plot(edges[FREQ_CYCLES:] * 1e6, freq / 1e6, lw=0.8)
+    for number, path in enumerate(args.file):
+        label = args.label[number] if number < len(args.label) else None
+        try:
+            time, m1, lock = read_wrdata(path, ["time", "m1", "lock"])
+        except MeasureError as error:
+            print(f"plot_tuner.py: {error}", file=sys.stderr)
+            return 1
+        edges = rising_crossings(time, m1, 0.0)
+        if len(edges) <= FREQ_CYCLES:
+            print(f"plot_tuner.py: {path}: the oscillator did not start", file=sys.stderr)
+            return 1
+
+        # 8-cycle frequency and per-cycle peak-to-peak
+        freq = FREQ_CYCLES / (edges[FREQ_CYCLES:] - edges[:-FREQ_CYCLES])
+        bounds = np.searchsorted(time, edges)
+        spans = (np.maximum.reduceat(m1, bounds) - np.minimum.reduceat(m1, bounds))[:-1]
+        top.plot(edges[FREQ_CYCLES:] * 1e6, freq / 1e6, lw=0.8, label=label)
+        middle.plot(edges[:-1] * 1e6, spans * 1e3, lw=0.8)
+        bottom.plot(time * 1e6, lock, lw=0.8)
     top.axhspan(args.fref * 0.995 / 1e6, args.fref * 1.005 / 1e6, color="0.85")
     top.set_ylabel("f (MHz)")
     top.set_ylim(args.fref * 0.8 / 1e6, args.fref * 1.2 / 1e6)
-    middle.plot(edges[:-1] * 1e6, spans * 1e3, lw=0.8)
+    if args.label:
+        top.legend(fontsize=7, ncol=len(args.label))
     middle.axhspan(308.75, 341.25, color="0.85")
     middle.set_ylabel("m1 (mVpp)")
-    bottom.plot(time * 1e6, lock, lw=0.8)
     bottom.set_ylabel("lock (V)")
     bottom.set_xlabel("time (us)")
     figure.tight_layout()

@@ -7,6 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import parse_figures  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "measure.py"
 CASES = ROOT / "tests" / "cases"
@@ -33,11 +36,7 @@ def write_wrdata(path, columns):
 def run(capsys, *argv):
     code = measure.main([str(arg) for arg in argv])
     out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, err
+    return code, parse_figures(out), err
 
 
 # waveform builders

@@ -7,6 +7,9 @@ from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import parse_figures  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "slave_bench.py"
 
@@ -82,11 +85,7 @@ def bench(tmp_path, monkeypatch):
 def run(capsys):
     code = slave_bench.main()
     out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return code, figures, err
+    return code, parse_figures(out), err
 
 
 def test_known_answer(bench, capsys):

@@ -25,5 +25,7 @@ detector's mirror units are 12/4 and its output copies 0.4 of the line in the wi
 0.1 in the narrow one. C2 is 2 pF.
 
 Budget after the fix (``make loop-budget``, schematic): wide-gear resistor 11.4 to 29.6 kOhm,
-crossover 439 kHz (ss, 100 C) to about 650 kHz, phase margin 49.4 degrees at ss and 100 C; see
-the datasheet's budget table for every corner.
+crossover 412 kHz (ss, 100 C) to 602 kHz (ss, -20 C), phase margin 50.9 to 55.7 degrees in
+the wide gear and 61.5 to 64.1 in the narrow one; see the datasheet's budget table. Every one
+of the twelve tuner runs of ``signoff run`` now locks, with a frequency peak-to-peak of 0.016
+to 0.175 % after lock (extracted unit, other cells schematic).

@@ -13,6 +13,7 @@ Fix. As in the loop filter, the resistor now sits under the integrator with its 
 error node is now the integrator's top plate. A switch holds the bottom plate on ``vss`` in
 reset, and the clamp's Q follower has four times its tail, 80 uA, to preset 100 pF.
 
-Budget after the fix: 49 to 61 degrees at the four corners (``make loop-budget``, schematic).
-The crossover is still 1.4 to 2.7 times below the narrow gear's, short of the plan's factor of
-three; this stands in ``signoff/pending``.
+Budget after the fix: 49.0 to 61.3 degrees at the four corners (``make loop-budget``, schematic).
+The crossover is still only 1.25 to 2.2 times below the narrow gear's, short of the plan's
+factor of three, and 49.0 degrees at ss and -20 C is just short of 50; both stand in
+``signoff/pending``.

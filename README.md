@@ -12,8 +12,9 @@ unit. The slave in this IP is a Butterworth lowpass biquad of Q 0.707 and cutoff
 ![tuner at tt](doc/tuner_tt.png)
 
 The plot shows the master's 8-cycle frequency, its differential peak-to-peak amplitude and the
-lock flag from power-up at the typical corner (schematic, tuner bench run `tt fref=5e6` of
-`signoff run`; `make tuner-tt` makes the same plot).
+lock flag from power-up at the typical corner (extracted unit, other cells from their
+schematics; tuner bench run `tt fref=5e6` of `signoff run`; `make tuner-tt` makes the same
+plot).
 
 ## Block diagram
 
@@ -38,37 +39,34 @@ lock flag from power-up at the typical corner (schematic, tuner bench run `tt fr
 
 ## Results
 
-Figures from `signoff run signoff/brotune.toml` on this commit, schematic netlists with
-estimated wire loads (no cell is drawn yet), fixed seeds. The slave rows are specified on
-extracted units and are shown here on the schematic. `signoff/pending` lists every row that is
-not met, with its reason.
+Figures from `signoff run signoff/brotune.toml` on this commit, fixed seeds: the drawn
+`tune_unit` (Magic layout, capacitance extracted) in master and slave, every other cell from
+its schematic. `signoff/pending` lists every row that is not met, with its reason.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| settle_5m0 (us, 5 MHz) | at most 40 | 32.4 | no lock | no lock | 24.2 | open |
-| lock_4m5_5m5 (us, 4.5 / 5.5 MHz) | at most 80 | 33.9 / no settle | no lock | 52.2 / no lock | no lock / 11.0 | open |
-| amplitude (mVpp) | 308.75 to 341.25 | 331.3 | 1645.2 | 328.7 | 337.8 | open |
-| slave_fc (%) | at most 3 | 7.1 | 2.9 | 17.0 | 10.7 | open |
-| slave_q | 0.6364 to 0.7778 | 0.667 | 0.666 | 0.674 | 0.657 | met |
-| slave_fc_sigma (%, 20 samples) | at most 1 | 7.2 | | | | open |
-| supply_current (mA) | at most 3.5 | 0.952 | | | | met |
+| settle_5m0 (us, 5 MHz) | at most 40 | 9.5 | 12.4 | 13.2 | 8.6 | met |
+| lock_4m5_5m5 (us, 4.5 / 5.5 MHz) | at most 80 | 11.1 / 10.7 | 20.8 / 34.3 | 15.5 / 20.5 | 14.6 / 10.1 | met |
+| amplitude (mVpp) | 308.75 to 341.25 | 332.7 | 319.4 | 328.5 | 340.3 | met |
+| freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.040 / 0.171 / 0.016 | 0.034 / 0.072 / 0.032 | 0.028 / 0.175 / 0.024 | 0.048 / 0.095 / 0.023 | met |
+| slave_fc (%) | at most 3 | 8.63 | 7.70 | 5.90 | 9.52 | open |
+| slave_q | 0.6364 to 0.7778 | 0.670 | 0.680 | 0.677 | 0.669 | met |
+| slave_fc_sigma (%, 20 samples) | at most 1 | about 7 | | | | open |
+| supply_current (mA) | at most 3.5 | 1.182 | | | | met |
 | function_tt | locked | 1 | | | | met |
-| function | locked | 1 | 0 | 0 | 1 | open |
-| cmfb_phase_margin (deg) | at least 45 | 74.9 | 80.5 | 78.8 | 71.5 | met |
+| function | locked | 1 | 1 | 1 | 1 | met |
+| cmfb_phase_margin (deg) | at least 45 | 68.8 | 75.2 | 73.8 | 64.6 | met |
 | pll_phase_margin, amp_phase_margin, model_vc, model_hd3 | | model not built | | | | open |
 | logic_bench, logic_reset, flow rows | | not built | | | | open |
 
-At ss_cold and ss_hot at 5 MHz the master does not lock, so the slave and amplitude figures there
-follow an unlocked master; ss_cold's slave cutoff within 3 % is not a pass of the tuner.
+The drawn unit has its own configuration, `signoff run signoff/tune_unit.toml`: DRC clean,
+LVS match by netgen, capacitance extracted, 7630.7 um2, its common-mode loop row at tt, ss_hot
+and ff_cold, and the planted missing contact caught by LVS; it ends in SIGNOFF PASS.
 
-The planted fault (common-mode sense inverted in `tune_unit`) drops `cmfb_phase_margin` to
-0 degrees at every corner and is caught. At tt and 5 MHz the tuner also prints `lock` rising at
-30.5 us, the `vc` preset error at release (1.2 mV), the start-up peak (555 mVpp) and a slave
-output offset below 1 uV; the slave bench prints one unit's small-signal unity-gain frequency
-of 5.029 MHz at the held controls. The supply current leaves out the lock detector, which runs
-as co-simulated logic.
-
-The detector and phase-detector block benches are recorded in `doc/datasheet.rst`.
+The planted fault of `brotune` (common-mode sense inverted in `tune_unit`, schematic and
+layout) is caught by `cmfb_phase_margin`. The supply current leaves out the lock detector,
+which runs as co-simulated logic. Block budgets (tuning range, both loops' gain and margin
+at every corner) are in `doc/datasheet.rst`, from `make loop-budget`.
 
 ## Use
 
@@ -83,24 +81,30 @@ installs the Python packages):
 `SIGNOFF PASS` means signed off. `make test` ends in `SIGNOFF OPEN` while rows stand in
 `signoff/pending`.
 
-Block benches outside CI: `make det-cm`, `make clamp-preset` (four corners each),
-`make pd-harmonics CORNERS=...`, `make comp-delay CORNERS=...` (tt unless named), `make pd-offset-mc` and
-`make lock-cosim`.
+Block benches outside CI: `make loop-budget` and `make tuning-range` (four corners unless
+`CORNERS=...` names others, crossings included), `make det-cm`, `make clamp-preset` (four
+corners each), `make pd-harmonics CORNERS=...`, `make comp-delay CORNERS=...` (tt unless named),
+`make pd-offset-mc`, `make lock-cosim`, and `make long-reset` (the tuner with a 100 us reset).
+`make layout` draws the unit, `make layout-png` its picture.
 
 ## Tree
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the ten leaf cells, netlisted by `make` into `build/` |
+| `xschem/` | the eleven leaf cells, netlisted by `make` into `build/` |
+| `layout/` | the unit's layout, a Magic Tcl script |
 | `spice/` | the hand-written levels `tune_core`, `tune_slave`, `brotune`, and the lock detector's `d_cosim` wrapper |
 | `rtl/` | `lock_detect` in SystemVerilog, run in the transient through Icarus |
-| `benches/` | ngspice decks: `tuner`, `slave`, `unit_cmfb`, and block benches |
+| `benches/` | ngspice decks: `tuner`, the slave bench's two runs, `unit_cmfb`, block benches and the loop-budget benches |
 | `scripts/` | the measurement of the tuner and slave figures, set-up and plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, notes on design failures |
 
 ## Run time
 
-The tuner bench simulates 11 us of circuit time per CPU minute (85 us in 7.5 minutes, run
-`tuner tt fref=5e6` of `make tuner-tt`). `signoff run` took 12 minutes on 8 cores; the whole of
-CI on a clean clone took 10 minutes, 9 of them in `make test`.
+The tuner bench with the extracted unit took 28.5 minutes of wall time for its 85 us (run
+`tuner tt fref=5e6` of `make signoff` in the work tree, while 11 ngspice runs shared the
+8 cores); a slave run from reset took 6.5 to 8.7 minutes.
+`signoff run` of both configurations took 70 minutes on 8 cores (`make signoff` in the work
+tree, 435 CPU minutes, most of them in the 24 slave runs from reset); this is above the
+plan's 30 minutes.

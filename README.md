@@ -51,7 +51,7 @@ its schematic. `signoff/pending` lists every row that is not met, with its reaso
 | freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.040 / 0.171 / 0.016 | 0.034 / 0.072 / 0.032 | 0.028 / 0.175 / 0.024 | 0.048 / 0.095 / 0.023 | met |
 | slave_fc (%) | at most 3 | 8.63 | 7.70 | 5.90 | 9.52 | open |
 | slave_q | 0.6364 to 0.7778 | 0.670 | 0.680 | 0.677 | 0.669 | met |
-| slave_fc_sigma (%, 20 samples) | at most 1 | about 7 | | | | open |
+| slave_fc_sigma (%, 20 samples) | at most 1 | 7.2 (19 samples gave a value) | | | | open |
 | supply_current (mA) | at most 3.5 | 1.182 | | | | met |
 | function_tt | locked | 1 | | | | met |
 | function | locked | 1 | 1 | 1 | 1 | met |
@@ -105,6 +105,7 @@ corners each), `make pd-harmonics CORNERS=...`, `make comp-delay CORNERS=...` (t
 The tuner bench with the extracted unit took 28.5 minutes of wall time for its 85 us (run
 `tuner tt fref=5e6` of `make signoff` in the work tree, while 11 ngspice runs shared the
 8 cores); a slave run from reset took 6.5 to 8.7 minutes.
-`signoff run` of both configurations took 70 minutes on 8 cores (`make signoff` in the work
-tree, 435 CPU minutes, most of them in the 24 slave runs from reset); this is above the
-plan's 30 minutes.
+`signoff run` of both configurations took 70 minutes on 8 cores in the work tree (`make
+signoff`, 435 CPU minutes, with other runs beside it), and the whole of CI on a clean clone
+took 53 minutes (`ci wall time: 3204 s`, 391 CPU minutes), most of them in the 24 slave runs
+from reset; this is above the plan's 30 minutes.

@@ -112,6 +112,38 @@ pd-offset-mc: build/tune_pd.spice
 	@cat build/blocks/mc/pd_offset_*.log | awk '/^offset_(wide|narrow)_ua = / { n[$$1]++; s[$$1] += $$3; q[$$1] += $$3*$$3 } \
 		END { for (k in n) printf "%s_mean = %.4f\n%s_sigma = %.4f\nsamples_%s = %d\n", k, s[k]/n[k], k, sqrt(q[k]/n[k] - (s[k]/n[k])^2), k, n[k] }'
 
+# tune_det pair on tune_qamp with mismatch, 20 fixed seeds at tt. mismatch_pct is the
+# difference of the two mean currents with signal over the signal term, so it holds the
+# quiescent offset as well as the gain mismatch; the locked amplitude moves by half of it
+DET_SEEDS := $(shell seq 1 20)
+
+.PHONY: det-mismatch
+det-mismatch: build/tune_det.spice build/tune_qamp.spice build/tune_bias.spice build/tune_vi.spice
+	@mkdir -p build/blocks/det_mc
+	@rm -f build/blocks/det_mc/det_mismatch_*
+	for seed in $(DET_SEEDS); do sed -e "s|sky130.lib.spice tt|sky130.lib.spice tt_mm|" -e "s|^\.temp .*|&\n.options seed=$$seed|" \
+		-e "s|\.\./\.\./build/|$(CURDIR)/build/|" benches/blocks/det_mismatch.sp > build/blocks/det_mc/det_mismatch_$$seed.sp; done
+	cd build/blocks/det_mc && echo $(DET_SEEDS) | xargs -n 1 -P 2 sh -c \
+		'PDK_ROOT=$(PDK_ROOT) $(NGSPICE) -b det_mismatch_$$0.sp > det_mismatch_$$0.log 2>&1; echo $$? > det_mismatch_$$0.rc'
+
+# a seed counts only with a clean exit and its figure; any other seed fails the target
+	@cd build/blocks/det_mc && for seed in $(DET_SEEDS); do \
+	  log=det_mismatch_$$seed.log; \
+	  if [ "$$(cat det_mismatch_$$seed.rc 2>/dev/null)" = 0 ] && grep -qE '^mismatch_pct = ' $$log && ! grep -qE 'failed|^Error' $$log; then \
+	    awk -v seed=$$seed '/^(offset_pct|gain_mismatch_pct|mismatch_pct) = / { v[$$1] = $$3 } \
+	      END { printf "seed %d: offset_pct = %.3f gain_mismatch_pct = %.3f mismatch_pct = %.3f\n", seed, v["offset_pct"], v["gain_mismatch_pct"], v["mismatch_pct"] }' $$log; \
+	  else echo "seed $$seed: failed, see build/blocks/det_mc/$$log"; fi; \
+	done > samples.txt; \
+	cat samples.txt; \
+	failed=$$(grep -c ': failed' samples.txt); \
+	awk -v failed=$$failed '/: offset_pct = / { for (i = 3; i < NF; i += 3) { n[$$i]++; s[$$i] += $$(i+2); q[$$i] += $$(i+2)^2 } } \
+	  END { count = split("offset_pct gain_mismatch_pct mismatch_pct", keys, " "); \
+	    for (j = 1; j <= count; j++) { k = keys[j]; if (n[k]) { mean[k] = s[k]/n[k]; spread = q[k]/n[k] - mean[k]^2; sigma[k] = spread > 0 ? sqrt(spread) : 0; \
+	      printf "%s_mean = %.4f\n%s_sigma = %.4f\n", k, mean[k], k, sigma[k] } } \
+	    printf "samples = %d\nfailed = %d\n", n["mismatch_pct"], failed; \
+	    if (n["mismatch_pct"]) printf "amplitude_sigma_pct = %.4f\n", sigma["mismatch_pct"]/2 }' samples.txt; \
+	test $$failed -eq 0
+
 # integrator unit layout from the kit's generators in Magic, and its picture;
 # paths stay relative so that a planted copy of the project builds into its own tree
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -139,11 +171,14 @@ BUDGET_TABLE := tt:tt:27:1.8:typical ss_cold:ss:-20:1.6:high ss_hot:ss:100:1.6:h
 	sf_hot:sf:100:1.8:typical fs_cold:fs:-20:1.8:typical fs_hot:fs:100:1.8:typical \
 	ss_rclow:ss:100:1.6:low ff_rchigh:ff:-20:1.98:high
 
-# $(1) is the script's part, range or all
+# $(1) is the script's part, range or all; corners run in batches of BUDGET_JOBS, and
+# each script runs two ngspice processes at a time
+BUDGET_JOBS ?= 3
+
 define loop_budget
 @mkdir -p build/budget
 @cat $(NETLISTS) > build/budget/cells.spice
-@status=0; files=; \
+@status=0; files=; dirs=; running=0; \
 for entry in $(BUDGET_TABLE); do \
   set -- $$(echo $$entry | tr ':' ' '); \
   case " $(CORNERS) " in *" $$1 "*) ;; *) continue ;; esac; \
@@ -165,11 +200,17 @@ for entry in $(BUDGET_TABLE); do \
     echo ".include $(KIT)/rescap/res_$${rescap}__cap_$${rescap}__lin.spice"; \
     echo ".option seed=1 "; echo ".temp $$3"; echo ".param vdd=$$4"; } > $$dir/header.spice; \
   echo "$$1: $(PYTHON) scripts/loop_budget.py --part $(1) --work $$dir/run"; \
-  $(PYTHON) scripts/loop_budget.py --part $(1) --header $$dir/header.spice \
-    --netlist build/budget/cells.spice --vdd $$4 --work $$dir/run > build/budget/$$1.txt || status=1; \
+  { $(PYTHON) scripts/loop_budget.py --part $(1) --header $$dir/header.spice \
+    --netlist build/budget/cells.spice --vdd $$4 --work $$dir/run > build/budget/$$1.txt; \
+    echo $$? > $$dir/status; } & \
   files="$$files build/budget/$$1.txt"; \
+  dirs="$$dirs $$dir"; \
+  running=$$((running + 1)); \
+  if [ $$running -ge $(BUDGET_JOBS) ]; then wait; running=0; fi; \
 done; \
+wait; \
 test -n "$$files" || { echo "no corner of CORNERS in the table"; exit 1; }; \
+for dir in $$dirs; do [ "$$(cat $$dir/status)" = 0 ] || { echo "$$dir: loop_budget.py failed"; status=1; }; done; \
 $(PYTHON) scripts/loop_budget.py --table $$files; \
 exit $$status
 endef

@@ -53,8 +53,10 @@ Operation
 
 The unit is a fully differential OTA with two nfet input pairs. Each pair has its own tail
 sources and an nfet in triode between its sources, gated by ``vtn``, so the transconductance
-is set by the triode conductance and stays linear over the 325 mVpp swing. Pair B is 17/12 of
-pair A at the same current density, which sets the slave's Q to 0.706. A weak cross-coupled
+is set by the triode conductance and stays linear over the 325 mVpp swing. Pair B is 4/3 of
+pair A at the same current density. That ratio, set from the extracted slave, puts the
+slave's Q near 0.72 and its cutoff on 5 MHz, because the Q pair below is stronger at small
+signal than at the master's amplitude. A weak cross-coupled
 pair on the outputs, whose tail mirrors ``vqn``, supplies the negative conductance that
 cancels the unit's excess phase. Each output carries 2.0 pF of ``cap_mim_m3_1``. The
 common-mode loop senses both outputs against ``vcm`` in two nfet pairs and drives about a
@@ -91,7 +93,7 @@ reference cycles and raises ``lock`` after two windows within 64 +-1.
 Figures
 -------
 
-.. list-table:: Tuner and slave, ``signoff run signoff/brotune.toml``: the extracted ``tune_unit`` in master and slave, the other cells from their schematics
+.. list-table:: Tuner, ``signoff run signoff/brotune.toml`` on the circuit before the B pair went from 17/12 to 4/3 of A and the trim on ``m2`` from 110 to 156 fF; slave rows from ``signoff sim ... slave --samples 0`` on the current circuit. Extracted ``tune_unit`` in master and slave, the other cells from their schematics
    :header-rows: 1
 
    * - Figure
@@ -140,15 +142,15 @@ Figures
      - 1.168
      - 1.199
    * - slave -3 dB frequency, -90 degree frequency (MHz) and Q
-     - 4.568, 4.828, 0.670
-     - 4.615, 4.801, 0.680
-     - 4.705, 4.921, 0.677
-     - 4.524, 4.791, 0.669
+     - 5.020, 4.943, 0.719
+     - 5.102, 4.969, 0.727
+     - 5.110, 5.016, 0.721
+     - 5.055, 4.937, 0.725
    * - slave DC gain
-     - 1.546
-     - 1.381
-     - 1.447
-     - 1.724
+     - 1.576
+     - 1.456
+     - 1.437
+     - 1.793
    * - ``vtn`` ripple at lock, peak-to-peak (mV)
      - 1.01
      - 0.82
@@ -174,13 +176,33 @@ At every corner the frequency is inside 0.5 % within 15 us; the amplitude oversh
 540 mVpp, is pulled back by the fast path and then the PI loop, and settles from above over
 about 20 us (slowest at ff_cold, 340 mVpp at the end of the run). At ss_hot the amplitude rings
 twice before it settles. ``lock`` rises at the first possible window, 30.5 us, except at ss_cold,
-one window later. The slave's -3 dB point is 5.9 to 9.5 % low: its -90 degree frequency is 1.6 to
-4.2 % below 5 MHz and its Q is 0.669 to 0.680 against 0.697 from the pairs' small-signal ratio.
+one window later. The slave's -3 dB point is 0.4 to 2.2 % above 5 MHz with Q 0.719 to 0.727. The current
+circuit's tuner at 5 MHz (``signoff sim ... tuner``) settles in 7.95 us at tt and 10.4 us at
+ss_cold, locks at 30.5 and 43.3 us, holds 333.7 and 319.8 mVpp, and draws 1.164 and 1.117 mA.
 ``signoff/pending`` lists every row that is not met.
 
 Reset held for 100 us (``make long-reset``, tt, 5 MHz, same netlists): ``m1`` stays below
 0.3 mVpp in reset, the frequency settles 7.8 us after release, ``lock`` rises 27.5 us after it,
 the start-up peak is 564 mVpp and the locked amplitude 333 mVpp.
+
+Node loads
+----------
+
+The ``loads`` bench drives each of ``m1``, ``m2``, ``s1`` and ``s2`` at 5 MHz with all its
+loads placed as on chip, at the tt locked controls, the phase detector averaged over both
+clock states and the comparator taken at 332 mVpp. At tt (extracted unit) ``m2`` is 0.8 fF
+above ``m1`` (bound 20), ``s1`` 1.3 fF above ``m1`` (bound 10) and ``s2`` 25.7 fF below ``m2``
+(bound 100). ``m1`` carries the detector (105 fF a side), the comparator (31 fF) and the phase
+detector (19 fF), so ``m2`` has 156 fF of MIM trim.
+
+Detector mismatch
+-----------------
+
+``make det-mismatch`` runs the two detectors on their schematic bias and ``tune_qamp`` at tt
+with 20 fixed mismatch seeds, 325 mVpp sine against 230 mVpp square. The detectors differ by
+12.8 % sigma of the signal term (mean 5.0 %), which moves the locked amplitude by 6.4 % sigma
+against the plan's 2 %. Nearly all of it is the squarers' threshold offset acting on a
+quiescent current nine times the signal term. It stands in ``signoff/pending``.
 
 Loop budgets
 ------------

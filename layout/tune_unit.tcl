@@ -3,9 +3,9 @@ array set size {
     pair_a   {15.6  0.5 4}
     tail_a   {13    1   2}
     degen_a  {3.84  4   1}
-    pair_b   {22.1  0.5 4}
-    tail_b   {18.42 1   2}
-    degen_b  {5.44  4   1}
+    pair_b   {20.8  0.5 4}
+    tail_b   {17.34 1   2}
+    degen_b  {5.12  4   1}
     q_pair   {1.3   4   1}
     q_tail   {2.6   2   1}
     bias     {5     1   1}

@@ -42,8 +42,9 @@ cw_clk clk vss 20f
 cw_clkb clkb vss 20f
 cw_vco vco_clk vss 10f
 
-* m1 carries the phase detector's, the detector's and the comparator's inputs, about
-* 110 fF a side by gate area; m2 gets the same so that the master stays balanced
-cm_m2p m2_p vss 110f
-cm_m2n m2_n vss 110f
+* m1 carries the detector's, the comparator's and the phase detector's inputs, 105, 31 and
+* 19 fF a side at tt (loads bench, extracted unit); m2 gets 156 fF of MIM so that the
+* master stays balanced
+xcm_m2p m2_p vss sky130_fd_pr__cap_mim_m3_1 W=8.7 L=8.7 MF=1
+xcm_m2n m2_n vss sky130_fd_pr__cap_mim_m3_1 W=8.7 L=8.7 MF=1
 .ends tune_core

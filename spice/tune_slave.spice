@@ -8,12 +8,12 @@ xu3 out_n out_p in_p in_n s1_p s1_n vtn vqn vcm ib_s1 vdd vss tune_unit
 * U4 takes s1 on A and -s2 on its own B
 xu4 s1_p s1_n out_n out_p out_p out_n vtn vqn vcm ib_s2 vdd vss tune_unit
 
-* dummies for the master's m1 loads: the amplitude detector as drawn, and one capacitor
+* dummies for the master's m1 loads: the amplitude detector as drawn, and 50 fF of MIM
 * for the phase detector's and comparator's gates, which take 19 and 31 fF per side at
 * the locked 332 mVpp (tt) and draw no power worth counting
 xddum s1_p s1_n vtap vdd vdd vdd vdd vss tune_det
-cd_s1p s1_p vss 50f
-cd_s1n s1_n vss 50f
+xcd_s1p s1_p vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xcd_s1n s1_n vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 
 * dummies for the master's reset switches, held open, so that s1 and s2 carry the
 * junctions and overlap that m1 and m2 carry

@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 640 -260 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {A tail, 26 uA} 680 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -260 0 0 {name=MB1
 L=0.5
-W=22.1
+W=20.8
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,10 +141,10 @@ C {devices/lab_pin.sym} 1060 -290 0 1 {name=l25 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1020 -260 0 0 {name=l26 sig_type=std_logic lab=b_p}
 C {devices/lab_pin.sym} 1060 -230 0 1 {name=l27 sig_type=std_logic lab=sb1}
 C {devices/lab_pin.sym} 1060 -260 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {B pair, 17/12 of A, same density} 1100 -280 0 0 0.25 0.25 {}
+T {B pair, 4/3 of A at the same density: the ratio that puts the slave cutoff on 5 MHz with the extracted units} 1100 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 -260 0 0 {name=MB2
 L=0.5
-W=22.1
+W=20.8
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,10 +159,10 @@ C {devices/lab_pin.sym} 1480 -290 0 1 {name=l29 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 1440 -260 0 0 {name=l30 sig_type=std_logic lab=b_n}
 C {devices/lab_pin.sym} 1480 -230 0 1 {name=l31 sig_type=std_logic lab=sb2}
 C {devices/lab_pin.sym} 1480 -260 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {B pair, 17/12 of A} 1520 -280 0 0 0.25 0.25 {}
+T {B pair, 4/3 of A} 1520 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -460 0 0 {name=MRB
 L=4
-W=5.44
+W=5.12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -177,10 +177,10 @@ C {devices/lab_pin.sym} 220 -490 0 1 {name=l33 sig_type=std_logic lab=sb1}
 C {devices/lab_pin.sym} 180 -460 0 0 {name=l34 sig_type=std_logic lab=vtn}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l35 sig_type=std_logic lab=sb2}
 C {devices/lab_pin.sym} 220 -460 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {B degeneration, 17/12 of A} 260 -480 0 0 0.25 0.25 {}
+T {B degeneration, 4/3 of A} 260 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -460 0 0 {name=TB1
 L=1
-W=18.42
+W=17.34
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -195,10 +195,10 @@ C {devices/lab_pin.sym} 640 -490 0 1 {name=l37 sig_type=std_logic lab=sb1}
 C {devices/lab_pin.sym} 600 -460 0 0 {name=l38 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 640 -430 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 -460 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {B tail, 36.8 uA, 17/12 of A} 680 -480 0 0 0.25 0.25 {}
+T {B tail, 34.7 uA, 4/3 of A} 680 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -460 0 0 {name=TB2
 L=1
-W=18.42
+W=17.34
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 1060 -490 0 1 {name=l41 sig_type=std_logic lab=sb2}
 C {devices/lab_pin.sym} 1020 -460 0 0 {name=l42 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1060 -430 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 -460 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {B tail, 36.8 uA} 1100 -480 0 0 0.25 0.25 {}
+T {B tail, 34.7 uA} 1100 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 -460 0 0 {name=MQ1
 L=4
 W=1.3

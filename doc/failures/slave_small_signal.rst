@@ -19,6 +19,6 @@ With the master locked at every corner, the slave's -3 dB point is 5.9 to 9.5 % 
   of the biquad gives Q = 0.72 and a DC gain of 1.53 (1.55 simulated), so the slave's low Q
   (0.67) is not explained by the units alone and is still open.
 
-Next step: a unit whose transconductance holds within 0.5 % from small signal to 325 mVpp
-(more of the transconductance in the triode degeneration), then the slave's loads against the
-master's in the extracted load table.
+The low Q was later traced to the Q pair, whose negative conductance is 3 to 4 uS stronger
+at small signal than at the master's amplitude (see the notes on the linear Q element and on
+the B ratio, which hold the next two attempts).

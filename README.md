@@ -39,7 +39,7 @@ plot).
 
 ## Results
 
-Figures from `signoff run signoff/brotune.toml` on this commit, fixed seeds: the drawn
+Figures from `signoff run signoff/brotune.toml` on the previous circuit (B pair 17/12 of A, 110 fF trim on `m2`) unless a row names another run, fixed seeds: the drawn
 `tune_unit` (Magic layout, capacitance extracted) in master and slave, every other cell from
 its schematic. `signoff/pending` lists every row that is not met, with its reason.
 
@@ -49,9 +49,9 @@ its schematic. `signoff/pending` lists every row that is not met, with its reaso
 | lock_4m5_5m5 (us, 4.5 / 5.5 MHz) | at most 80 | 11.1 / 10.7 | 20.8 / 34.3 | 15.5 / 20.5 | 14.6 / 10.1 | met |
 | amplitude (mVpp) | 308.75 to 341.25 | 332.7 | 319.4 | 328.5 | 340.3 | met |
 | freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.040 / 0.171 / 0.016 | 0.034 / 0.072 / 0.032 | 0.028 / 0.175 / 0.024 | 0.048 / 0.095 / 0.023 | met |
-| slave_fc (%) | at most 3 | 8.63 | 7.70 | 5.90 | 9.52 | open |
-| slave_q | 0.6364 to 0.7778 | 0.670 | 0.680 | 0.677 | 0.669 | met |
-| slave_fc_sigma (%, 20 samples) | at most 1 | 7.2 (19 samples gave a value) | | | | open |
+| slave_fc (%, `signoff sim ... slave`, current circuit) | at most 3 | 0.39 | 2.04 | 2.21 | 1.10 | met |
+| slave_q (same runs) | 0.6364 to 0.7778 | 0.719 | 0.727 | 0.721 | 0.725 | met |
+| slave_fc_sigma (%, 20 samples, before the B ratio change) | at most 1 | 7.2 (19 samples gave a value) | | | | open |
 | supply_current (mA) | at most 3.5 | 1.182 | | | | met |
 | function_tt | locked | 1 | | | | met |
 | function | locked | 1 | 1 | 1 | 1 | met |

@@ -100,13 +100,18 @@ det-cm: build/tune_det.spice
 clamp-preset: build/tune_clamp.spice
 	$(call block_bench,clamp_preset,vc_preset_err_mv)
 
-# tune_pd offset with mismatch, 20 fixed seeds at tt
+# tune_pd offset with mismatch, 20 fixed seeds, at tt unless named:
+# make pd-offset-mc PD_MC_LIB=ss PD_MC_TEMP=100 PD_MC_VDD=1.6 for the slowest corner
 PD_SEEDS := $(shell seq 1 20)
+PD_MC_LIB ?= tt
+PD_MC_TEMP ?= 27
+PD_MC_VDD ?= 1.8
 
 .PHONY: pd-offset-mc
 pd-offset-mc: build/tune_pd.spice
 	@mkdir -p build/blocks/mc
-	for seed in $(PD_SEEDS); do sed -e "s|sky130.lib.spice tt|sky130.lib.spice tt_mm|" -e "s|^\.temp .*|&\n.options seed=$$seed|" \
+	for seed in $(PD_SEEDS); do sed -e "s|sky130.lib.spice tt|sky130.lib.spice $(PD_MC_LIB)_mm|" \
+		-e "s|^\.temp .*|.temp $(PD_MC_TEMP)\n.options seed=$$seed|" -e "s|^\.param vdd=.*|.param vdd=$(PD_MC_VDD)|" \
 		-e "s|\.\./\.\./build/|$(CURDIR)/build/|" benches/blocks/pd_offset.sp > build/blocks/mc/pd_offset_$$seed.sp; done
 	cd build/blocks/mc && echo $(PD_SEEDS) | xargs -n 1 -P 2 sh -c 'PDK_ROOT=$(PDK_ROOT) $(NGSPICE) -b pd_offset_$$0.sp > pd_offset_$$0.log 2>&1'
 	@cat build/blocks/mc/pd_offset_*.log | awk '/^offset_(wide|narrow)_ua = / { n[$$1]++; s[$$1] += $$3; q[$$1] += $$3*$$3 } \
@@ -228,6 +233,18 @@ loop-budget: $(NETLISTS)
 .PHONY: long-reset
 long-reset: setup all layout
 	signoff sim signoff/brotune.toml tuner --corner tt --at fref=5e6 --at trst=100e-6 --out build/signoff/long_reset
+
+# acquisitions from reset with mismatch, three fixed seeds (and the nominal run) at each end
+# of the range: the slowest corner at the highest reference, the fastest at the lowest. A
+# sample that does not lock prints no settle_us; its row reads missed, and the run goes on
+.PHONY: mismatch-acquisition
+mismatch-acquisition: setup all layout
+	@status=0; \
+	signoff sim signoff/brotune.toml tuner --corner ss_hot --at fref=5.5e6 --samples 3 \
+		--out build/signoff/acquisition_ss_hot || status=1; \
+	signoff sim signoff/brotune.toml tuner --corner ff_cold --at fref=4.5e6 --samples 3 \
+		--out build/signoff/acquisition_ff_cold || status=1; \
+	exit $$status
 
 # the lock transient at the four corners and 5 MHz, from the last signoff run
 TUNER_RUNS := build/signoff/brotune/spec/tuner

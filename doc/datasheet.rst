@@ -72,8 +72,9 @@ rises at the slow corners, where the phase detector and the VCO gain fall. The V
 is a degenerated pair with unequal tails that compares ``vc`` with ``vc_mid`` above a floor of
 1.5 uA. Its output builds ``vtn`` as the units see it: a follower at the A pair's density, a
 triode nfet gated from ``vdd`` and a diode of the degeneration's length. A copy of the output
-feeds the Q steering pair. The reference side of the pair is three times the ``vc`` side, so
-the preset ``vc`` = ``vc_mid`` starts the master close to 5 MHz at every corner.
+feeds the Q steering pair. The reference side of the pair is 2.5 times the ``vc`` side, so
+that the preset ``vc`` = ``vc_mid`` starts the master about 3 % above 5 MHz at tt and 6 % below
+at ss_hot, which balances the two longest pull-ins, ss_hot to 5.5 MHz and ff_cold to 4.5 MHz.
 
 The amplitude loop squares ``m1`` and the reference square in two identical detectors whose
 inputs are AC-coupled onto the bias tap ``vtap``. Cascodes hold both detector drains at one
@@ -190,10 +191,40 @@ Node loads
 
 The ``loads`` bench drives each of ``m1``, ``m2``, ``s1`` and ``s2`` at 5 MHz with all its
 loads placed as on chip, at the tt locked controls, the phase detector averaged over both
-clock states and the comparator taken at 332 mVpp. At tt (extracted unit) ``m2`` is 0.8 fF
-above ``m1`` (bound 20), ``s1`` 1.3 fF above ``m1`` (bound 10) and ``s2`` 25.7 fF below ``m2``
-(bound 100). ``m1`` carries the detector (105 fF a side), the comparator (31 fF) and the phase
-detector (19 fF), so ``m2`` has 156 fF of MIM trim.
+clock states and the comparator taken at 332 mVpp. ``m1`` carries the detector (105 fF a side
+at tt), the comparator (31 fF) and the phase detector (19 fF). ``m2`` and ``s1`` carry a dummy
+detector and 50 fF of MIM in their place, ``s2`` a dummy detector, so that each slave node
+carries its master twin's gate loads and loss at every corner. Per side, from
+``signoff sim signoff/brotune.toml loads --corner C`` (extracted unit, other cells from their
+schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - fF
+     - bound
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - ``m2`` less ``m1``
+     - 20
+     - -1.2
+     - +2.7
+     - +8.1
+     - -10.7
+   * - ``s1`` less ``m1``
+     - 10
+     - +1.3
+     - +4.8
+     - +9.4
+     - -7.3
+   * - ``s2`` less ``m2``
+     - 100
+     - +80.9
+     - +74.9
+     - +77.8
+     - +84.0
 
 Detector mismatch
 -----------------
@@ -204,12 +235,26 @@ with 20 fixed mismatch seeds, 325 mVpp sine against 230 mVpp square. The detecto
 against the plan's 2 %. Nearly all of it is the squarers' threshold offset acting on a
 quiescent current nine times the signal term. It stands in ``signoff/pending``.
 
+Mismatch acquisition
+--------------------
+
+``make mismatch-acquisition`` runs the tuner from reset with three fixed mismatch seeds and
+the nominal run (extracted unit, other cells from their schematics). At ff_cold with 4.5 MHz
+all four lock: settle 7.5 to 9.9 us, ``lock`` at 33.4 us. At ss_hot with 5.5 MHz the nominal
+run settles in 26.3 us and locks at 51.2 us, seed 1 settles in 49.4 us, and seeds 2 and 3 stay
+17 to 21 % low to the end of the 85 us run: the master starts beyond the wide gear's lock-in
+range there, and the beat note's pull-in current of about 0.3 uA does not overcome the
+seeds' offsets. The PD's own offset is 0.052 uA sigma in the wide gear at ss and 100 C and
+0.064 uA at tt (``make pd-offset-mc``, 20 seeds). The row stands in ``signoff/pending``; the
+design-failure note on mismatch acquisition has the waveforms and the planned fix.
+
 Loop budgets
 ------------
 
 Tuning range, frequency loop and amplitude loop from the block benches of
 ``make loop-budget`` (``benches/blocks/budget_*.sp``, schematic cells, ``vc`` at the 5 MHz
-point of each corner). The plan's bound is in the second column. The PD gain is the average
+point of each corner; run after the V/I's reference device went to 2.5 times its ``vc``
+device). The plan's bound is in the second column. The PD gain is the average
 over a clock period from transients at two phase offsets; the loop gain multiplies it by the
 filter's impedance, the V/I's AC transfer with the whole ``vtn`` bus loaded, the PD's output
 mirror and the VCO gain of the range sweep.
@@ -225,40 +270,40 @@ mirror and the VCO gain of the range sweep.
      - ff_cold
    * - ``fu_vc_min_mhz``
      - 
-     - 2.20712
-     - 1.91097
-     - 1.76048
-     - 2.885
+     - 2.20582
+     - 1.90668
+     - 1.758
+     - 2.88343
    * - ``fu_vc_max_mhz``
      - 
-     - 10.5795
-     - 8.01757
-     - 6.90296
-     - 14.2742
+     - 10.6836
+     - 8.17161
+     - 6.93884
+     - 14.2964
    * - ``false_low_margin_mhz``
      - > 0
-     - 0.373787
-     - 0.0776367
-     - -0.0728533
-     - 1.05167
+     - 0.372487
+     - 0.0733467
+     - -0.0753333
+     - 1.0501
    * - ``false_high_margin_mhz``
      - > 0
-     - 2.9205
-     - 5.48243
-     - 6.59704
-     - -0.7742
+     - 2.8164
+     - 5.32839
+     - 6.56116
+     - -0.7964
    * - ``vc_4m05_v``
      - 
-     - 0.977501
-     - 1.0068
-     - 1.03288
-     - 0.912279
+     - 0.966847
+     - 0.996796
+     - 1.0214
+     - 0.902292
    * - ``vc_6m05_v``
      - 
-     - 1.09493
-     - 1.11226
-     - 1.22802
-     - 0.99919
+     - 1.08375
+     - 1.10137
+     - 1.21369
+     - 0.989134
    * - ``pd_vc_low_v``
      - 
      - 0.125
@@ -297,28 +342,28 @@ mirror and the VCO gain of the range sweep.
      - 1.375
    * - ``fu_usable_low_mhz``
      - 
-     - 3.25876
-     - 2.69442
-     - 2.37431
-     - 4.34026
+     - 3.40547
+     - 2.82343
+     - 2.45831
+     - 4.54593
    * - ``fu_usable_high_mhz``
      - 
-     - 9.48165
-     - 7.42907
-     - 6.62901
-     - 12.7791
+     - 9.6042
+     - 7.59129
+     - 6.7041
+     - 12.8918
    * - ``vc_margin_low_v``
      - >= 0.15
-     - 0.0525007
-     - 0.0818042
-     - 0.157877
-     - -0.0127213
+     - 0.0418469
+     - 0.0717965
+     - 0.146403
+     - -0.0227082
    * - ``vc_margin_high_v``
      - >= 0.15
-     - 0.280073
-     - 0.11274
-     - 0.0969763
-     - 0.37581
+     - 0.291253
+     - 0.123631
+     - 0.111311
+     - 0.385866
    * - ``q_null_missing_points``
      - 
      - 0
@@ -327,112 +372,106 @@ mirror and the VCO gain of the range sweep.
      - 0
    * - ``q_lead_vqn0_range_min_deg``
      - > 0
-     - 2.55268
-     - 2.41379
-     - 3.03875
-     - 2.59241
+     - 2.47816
+     - 2.34524
+     - 3.04612
+     - 2.53429
    * - ``q_lag_preset_range_min_deg``
      - 
-     - 1.52321
-     - 1.20481
-     - -0.14829
-     - 1.60288
+     - 1.73087
+     - 1.37583
+     - -0.16662
+     - 1.83296
    * - ``q_lag_preset_range_max_deg``
      - 
-     - 2.68746
-     - 2.48896
-     - 1.74204
-     - 2.85254
+     - 2.7522
+     - 2.54068
+     - 1.74474
+     - 2.90747
    * - ``vc_5m0_v``
      - 
-     - 1.03235
-     - 1.05531
-     - 1.11762
-     - 0.95649
+     - 1.02145
+     - 1.04499
+     - 1.10543
+     - 0.946454
    * - ``fu_lock_mhz``
      - 
-     - 4.99989
-     - 5.00055
-     - 4.99935
-     - 4.9999
+     - 4.99916
+     - 5.00042
+     - 5.00173
+     - 4.99974
    * - ``vtn_5m0_v``
      - 
-     - 1.13393
-     - 1.12912
-     - 1.30292
-     - 1.03613
+     - 1.13381
+     - 1.12933
+     - 1.30325
+     - 1.0361
    * - ``vqn_lock_v``
      - 
-     - 0.593591
-     - 0.6331
-     - 0.577111
-     - 0.610689
+     - 0.592447
+     - 0.632473
+     - 0.578292
+     - 0.609807
    * - ``kvco_mhz_per_v``
      - 
-     - 17.2136
-     - 19.2252
-     - 10.6046
-     - 23.656
+     - 17.2902
+     - 19.3839
+     - 10.7414
+     - 23.6701
    * - ``q_lead_vqn0_deg``
      - > 0
-     - 3.84382
-     - 3.05353
-     - 3.67381
-     - 4.77663
+     - 3.78949
+     - 3.02733
+     - 3.74192
+     - 4.72085
    * - ``vqn_preset_v``
      - 
-     - 0.627904
-     - 0.666459
-     - 0.607884
-     - 0.629744
+     - 0.627867
+     - 0.666524
+     - 0.607944
+     - 0.629727
    * - ``q_lag_preset_deg``
-     - 
-     - 3
-     - to
-     - 5
-     - 2.29654
-     - 2.20214
-     - 1.47552
-     - 1.70172
+     - 3 to 5
+     - 2.365
+     - 2.24572
+     - 1.43133
+     - 1.77613
    * - ``vqn_preset_reset_v``
      - 
-     - 0.627904
-     - 0.66646
-     - 0.607884
-     - 0.629744
+     - 0.627867
+     - 0.666524
+     - 0.607944
+     - 0.629727
    * - ``q_lag_preset_reset_deg``
-     - 
-     - 3
-     - to
-     - 5
-     - 2.29654
-     - 2.20226
-     - 1.47552
-     - 1.70172
+     - 3 to 5
+     - 2.365
+     - 2.24572
+     - 1.43133
+     - 1.77613
    * - ``q_slope_deg_per_v``
      - 
-     - 58.931
-     - 56.008
-     - 44.224
-     - 82.075
+     - 58.452
+     - 55.703
+     - 44.684
+     - 81.551
    * - ``lpf_wide_leak_us``
      - 
-     - 0.0692558
-     - 0.0751883
-     - 0.0964792
-     - 0.0643408
+     - 0.068644
+     - 0.0742205
+     - 0.0943156
+     - 0.064004
    * - ``lpf_wide_c_total_pf``
      - 
-     - 99.1242
-     - 100.122
-     - 98.9038
-     - 98.9834
+     - 99.0055
+     - 100.028
+     - 98.7672
+     - 98.8706
    * - ``lpf_wide_c2_pf``
      - 
-     - 2.09123
-     - 2.11048
-     - 2.08753
-     - 2.09293
+     - 2.08912
+     - 2.10852
+     - 2.08543
+     - 2.09055
    * - ``lpf_wide_r_kohm``
      - 
      - 17.4711
@@ -441,28 +480,28 @@ mirror and the VCO gain of the range sweep.
      - 11.3801
    * - ``lpf_wide_zero_khz``
      - 
-     - 93.8818
-     - 88.1751
-     - 55.5198
-     - 144.343
+     - 93.9947
+     - 88.2573
+     - 55.597
+     - 144.507
    * - ``lpf_narrow_leak_us``
      - 
-     - 0.0307397
-     - 0.032757
-     - 0.0444236
-     - 0.0264318
+     - 0.0305719
+     - 0.0325192
+     - 0.043864
+     - 0.026336
    * - ``lpf_narrow_c_total_pf``
      - 
-     - 98.9904
-     - 99.9684
-     - 98.5271
-     - 98.9268
+     - 98.8722
+     - 99.8757
+     - 98.3917
+     - 98.8141
    * - ``lpf_narrow_c2_pf``
      - 
-     - 2.08414
-     - 2.10255
-     - 2.08135
-     - 2.08513
+     - 2.08204
+     - 2.1006
+     - 2.07926
+     - 2.08275
    * - ``lpf_narrow_r_kohm``
      - 
      - 34.9373
@@ -471,82 +510,82 @@ mirror and the VCO gain of the range sweep.
      - 22.7527
    * - ``lpf_narrow_zero_khz``
      - 
-     - 47.0087
-     - 44.1508
-     - 27.8496
-     - 72.2311
+     - 47.0651
+     - 44.1918
+     - 27.8882
+     - 72.3135
    * - ``pd_wide_ua_per_rad``
      - 
-     - 1.71537
-     - 1.79802
-     - 1.40746
-     - 1.95875
+     - 1.71573
+     - 1.7983
+     - 1.40779
+     - 1.95891
    * - ``pd_narrow_ua_per_rad``
      - 
-     - 0.428455
-     - 0.447508
-     - 0.350921
-     - 0.490885
+     - 0.428512
+     - 0.447586
+     - 0.351029
+     - 0.490936
    * - ``pd_quadrature_deg``
      - 
-     - 269.234
-     - 268.579
-     - 268.568
-     - 269.535
+     - 269.256
+     - 268.601
+     - 268.61
+     - 269.552
    * - ``pd_offset_mrad``
      - 
-     - -10.0622
-     - -17.6375
-     - -21.0691
-     - -3.64562
+     - -9.66393
+     - -17.2467
+     - -20.339
+     - -3.33892
    * - ``vi_gain``
      - 
-     - 0.810446
-     - 0.798708
-     - 0.91972
-     - 0.716325
+     - 0.812787
+     - 0.805456
+     - 0.932019
+     - 0.715663
    * - ``pll_wide_fc_khz``
      - >= 500
-     - 499.519
-     - 601.672
-     - 411.684
-     - 525.727
+     - 502.156
+     - 607.194
+     - 417.347
+     - 526.42
    * - ``pll_wide_pm_deg``
      - >= 50
-     - 55.7278
-     - 51.5126
-     - 50.9115
-     - 55.2983
+     - 55.9613
+     - 51.7181
+     - 51.0325
+     - 55.5335
    * - ``pll_wide_outer_deg``
      - <= 20
-     - 17.2421
-     - 21.9624
-     - 22.5396
-     - 14.934
+     - 17.0247
+     - 21.7597
+     - 22.3955
+     - 14.7002
    * - ``pll_narrow_fc_khz``
      - 
-     - 253.377
-     - 307.065
-     - 211.952
-     - 266.18
+     - 254.554
+     - 309.658
+     - 214.724
+     - 266.418
    * - ``pll_narrow_pm_deg``
      - >= 50
-     - 64.1451
-     - 61.984
-     - 61.4594
-     - 62.7827
+     - 64.2691
+     - 62.1036
+     - 61.5277
+     - 62.9035
    * - ``pll_narrow_outer_deg``
      - <= 20
-     - 8.88981
-     - 11.5165
-     - 11.9521
-     - 7.58448
+     - 8.77406
+     - 11.3998
+     - 11.8624
+     - 7.46096
    * - ``det_gain_ua_per_v``
      - 
-     - 2.18025
+     - 2.18028
      - 4.86655
-     - 2.41465
-     - 2.23262
+     - 2.41462
+     - 2.23265
    * - ``amp_balance_mvpp``
      - 
      - 324.651
@@ -555,34 +594,35 @@ mirror and the VCO gain of the range sweep.
      - 325.784
    * - ``qamp_gain_mohm``
      - 
-     - 7.76204
-     - 6.73426
-     - 7.54268
-     - 6.49557
+     - 7.77057
+     - 6.74117
+     - 7.53369
+     - 6.50197
    * - ``dsigma_dvqn_per_us_v``
      - 
-     - 32.3118
-     - 30.7132
-     - 24.2454
-     - 45.0018
+     - 32.0445
+     - 30.5452
+     - 24.5092
+     - 44.713
    * - ``amp_fc_khz``
      - 
-     - 125.879
-     - 246.445
-     - 162.356
-     - 122.942
+     - 125.049
+     - 245.64
+     - 163.816
+     - 122.449
    * - ``amp_pm_deg``
      - >= 50
-     - 61.3355
-     - 48.9572
-     - 60.575
-     - 54.6906
+     - 61.2303
+     - 49.0909
+     - 60.4527
+     - 54.5847
    * - ``amp_fc_ratio``
      - >= 3
-     - 2.01286
-     - 1.24598
-     - 1.30548
-     - 2.16509
+     - 2.03563
+     - 1.26062
+     - 1.31076
+     - 2.17574
+
 
 Block benches
 -------------

@@ -109,8 +109,10 @@ extracted unit in master and slave.
      - ``tune_pd`` uses cascoded output mirrors; 20 mismatch samples at tt give 0.064 uA
        sigma in the wide gear and 0.019 uA in the narrow one (``make pd-offset-mc``, after the
        mirror became 12/4 units with a 0.4 output).
-     - ``make pd-offset-mc``; mismatch acquisitions from reset at ss_hot 5.5 MHz and
-       ff_cold 4.5 MHz (*open*: not run yet).
+     - ``make pd-offset-mc``: 0.052 uA sigma in the wide gear at ss and 100 C, below a third
+       of the beat note's 0.3 uA there. ``make mismatch-acquisition``: the three seeds at
+       ff_cold with 4.5 MHz lock; at ss_hot with 5.5 MHz one of three locks and two stay 17 to
+       21 % low (*open*, ``mismatch_acquisition``, ``doc/failures/mismatch_acquisition.rst``).
    * - S2
      - A host reset held for 100 us lets the oscillator grow from the Q preset while the Q
        integrator is clamped, and releases it overdriven.
@@ -168,7 +170,12 @@ extracted unit in master and slave.
        higher at 325 mVpp than at small signal (describing-function bench, tt), which accounts
        for most of the slave's low f0; the low Q is not explained by the unit's linear
        admittances, which predict 0.72.
-     - ``slave_fc``, ``slave_q`` (*open*).
+       The slave's Q pair is stronger at small signal than at the master's amplitude, which
+       a linear Q element fixed but at the cost of the amplitude loop at ss
+       (``doc/failures/slave_q_element.rst``); the B pair at 4/3 of A instead of 17/12 takes
+       it up (``doc/failures/slave_b_ratio.rst``).
+     - ``slave_fc`` and ``slave_q`` (met at the four corners, slave bench, extracted unit);
+       ``slave_fc_sigma`` (*open*).
    * - C6
      - The unit itself runs out of gm at ss_hot.
      - High
@@ -192,8 +199,14 @@ extracted unit in master and slave.
    * - D2
      - The capacitor rule bounded the wrong nodes.
      - Medium
-     - Slave dummies for the detector, the PD and comparator gates and the reset switches.
-     - Load table from the extracted unit (*open*: not built).
+     - Each slave node carries its master twin's loads: ``s1`` and ``m2`` a dummy detector
+       and 50 fF of MIM for ``m1``'s detector, comparator and phase-detector gates, ``s2`` a
+       dummy detector as ``m2`` does, and both slave nodes dummies of the reset switches. A
+       MIM trim alone on ``m2`` left it 32 fF light at ff_cold and 28 fF heavy at ss, because
+       the detector's gates move against the MIM over the corners
+       (``doc/failures/m2_trim_corners.rst``).
+     - Rows ``load_m2_m1``, ``load_s1_m1`` and ``load_s2_m2`` from the ``loads`` bench
+       (extracted unit) at tt, ss_cold, ss_hot and ff_cold; ``slave_fc``.
    * - D3
      - Run lengths ignored the lock windows.
      - Medium
@@ -209,6 +222,6 @@ extracted unit in master and slave.
      - Medium
      - The V/I's floor and ceiling keep the master between the false-lock points; the
        tuning-range bench prints both margins.
-     - ``make tuning-range``: both margins positive at tt; at ss_hot the floor is 0.07 MHz
+     - ``make tuning-range``: both margins positive at tt; at ss_hot the floor is 0.08 MHz
        below the low false-lock point and at ff_cold the ceiling 0.8 MHz above the high one
        (*open*, ``false_lock_margin``).

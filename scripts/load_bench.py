@@ -49,8 +49,9 @@ LOADS = {
     "m2": {
         "u1": ["x{t} {n} {p} {b}_vcm {b}_vcm {t}_p {t}_n vtn vqn {b}_vcm {b}_u1 vdd 0 tune_unit", UNIT_FREE],
         "short": SHORT,
-        "trim": ["x{t}_p {p} 0 sky130_fd_pr__cap_mim_m3_1 W=8.7 L=8.7 MF=1",
-                 "x{t}_n {n} 0 sky130_fd_pr__cap_mim_m3_1 W=8.7 L=8.7 MF=1"],
+        "det": ["x{t} {p} {n} {b}_vtap vdd vdd vdd vdd 0 tune_det"],
+        "caps": ["x{t}_p {p} 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1",
+                 "x{t}_n {n} 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1"],
     },
     "s1": {
         "u4": ["x{t} {p} {n} {t}_n {t}_p {t}_p {t}_n vtn vqn {b}_vcm {b}_u4 vdd 0 tune_unit"],
@@ -60,6 +61,7 @@ LOADS = {
         "short": SHORT,
     },
     "s2": {
+        "det": ["x{t} {p} {n} {b}_vtap vdd vdd vdd vdd 0 tune_det"],
         "u3": ["x{t} {n} {p} {b}_vcm {b}_vcm {t}_p {t}_n vtn vqn {b}_vcm {b}_u3 vdd 0 tune_unit", UNIT_FREE],
         "u4": ["x{t} {b}_vcm {b}_vcm {n} {p} {p} {n} vtn vqn {b}_vcm {b}_u4 vdd 0 tune_unit"],
         "short": SHORT,

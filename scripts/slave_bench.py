@@ -18,9 +18,10 @@ COSIM_IMAGE = ROOT / "build" / "lock_detect.vvp"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)")
 
 # a slow corner locks by 80 us at the latest, and the gear change at lock rings for a few us;
-# the controls are read once three successive five-period averages agree
+# the controls are read once three successive five-period averages agree; the search may
+# run to TSTOP, because a mismatch sample can take more than 30 us after lock to settle
 TSTOP = "100u"
-MAX_BLOCKS = 30
+MAX_BLOCKS = 60
 VTN_BAND = 0.5e-3
 VQN_BAND = 1e-3
 

@@ -43,8 +43,11 @@ cw_clkb clkb vss 20f
 cw_vco vco_clk vss 10f
 
 * m1 carries the detector's, the comparator's and the phase detector's inputs, 105, 31 and
-* 19 fF a side at tt (loads bench, extracted unit); m2 gets 156 fF of MIM so that the
-* master stays balanced
-xcm_m2p m2_p vss sky130_fd_pr__cap_mim_m3_1 W=8.7 L=8.7 MF=1
-xcm_m2n m2_n vss sky130_fd_pr__cap_mim_m3_1 W=8.7 L=8.7 MF=1
+* 19 fF a side at tt (loads bench, extracted unit); m2 carries the same twins as s1, a
+* detector as drawn and 50 fF of MIM, so that the two stay balanced at every corner: a MIM
+* trim alone left m2 32 fF light at ff_cold and 28 fF heavy at ss, where the detector's gates
+* move against the MIM
+xddm2 m2_p m2_n vtap vdd vdd vdd vdd vss tune_det
+xcm_m2p m2_p vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+xcm_m2n m2_n vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 .ends tune_core

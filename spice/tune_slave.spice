@@ -15,6 +15,10 @@ xddum s1_p s1_n vtap vdd vdd vdd vdd vss tune_det
 xcd_s1p s1_p vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 xcd_s1n s1_n vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 
+* the same dummy detector on s2 as on m2, so that s2 carries m2's gate load and its 1.5 uS
+* of input loss; without it the master's Q pairs make up a loss that the slave lacks
+xddum2 out_p out_n vtap vdd vdd vdd vdd vss tune_det
+
 * dummies for the master's reset switches, held open, so that s1 and s2 carry the
 * junctions and overlap that m1 and m2 carry
 xshd1 s1_p s1_n vdd vdd vss tune_short

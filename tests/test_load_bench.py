@@ -22,9 +22,9 @@ OMEGA = 2 * math.pi * load_bench.FREQ
 # per-side capacitance of each element in fF, all different so that a swapped node shows
 ELEMENTS = {
     ("m1", "u2"): 22.0, ("m1", "pd"): 19.0, ("m1", "det"): 105.0, ("m1", "comp"): 31.0, ("m1", "short"): 2.0,
-    ("m2", "u1"): 22.5, ("m2", "short"): 2.0, ("m2", "trim"): 150.0,
+    ("m2", "u1"): 22.5, ("m2", "short"): 2.0, ("m2", "det"): 103.0, ("m2", "caps"): 49.0,
     ("s1", "u4"): 25.0, ("s1", "det"): 104.0, ("s1", "caps"): 50.0, ("s1", "short"): 2.0,
-    ("s2", "u3"): 22.0, ("s2", "u4"): 57.0, ("s2", "short"): 2.0, ("s2", "load"): 73.0,
+    ("s2", "det"): 106.0, ("s2", "u3"): 22.0, ("s2", "u4"): 57.0, ("s2", "short"): 2.0, ("s2", "load"): 73.0,
 }
 DRIVER_FF = 40.0
 CONDUCTANCE_US = 1.5
@@ -109,7 +109,7 @@ def test_driver_removed_and_clock_states_averaged(tmp_path):
     assert figures["c_m1_pd_ff"] == pytest.approx(ELEMENTS[("m1", "pd")], abs=0.01)
     assert figures["c_m1_comp_ff"] == pytest.approx(ELEMENTS[("m1", "comp")], abs=0.01)
     assert figures["g_m1_us"] == pytest.approx(CONDUCTANCE_US, abs=1e-3)
-    assert figures["g_m2_us"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["g_m2_us"] == pytest.approx(CONDUCTANCE_US, abs=1e-3)
 
 
 def test_missing_value_fails(tmp_path):

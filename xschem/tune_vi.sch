@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 1480 -60 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {V/I pair, vc side} 1520 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -260 0 0 {name=M2
 L=1
-W=24
+W=20
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 220 -290 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 -260 0 0 {name=l18 sig_type=std_logic lab=vc_mid}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l19 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 220 -260 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {V/I pair, reference side, three times M1: with vc preset at vc_mid the master starts within about 0.06 V of its 5 MHz point at every corner, not 0.07 to 0.12 V above it} 260 -280 0 0 0.25 0.25 {}
+T {V/I pair, reference side, 2.5 times M1: with vc preset at vc_mid the master starts 3 % above 5 MHz at tt and 6 % below at ss_hot, so that the worst pull-in, ss_hot to 5.5 MHz against ff_cold to 4.5 MHz, is balanced} 260 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -260 0 0 {name=MR
 L=4
 W=1

@@ -2,18 +2,15 @@
 """Load bench: what each master and slave node carries besides its own unit's output, at 5 MHz."""
 
 import math
-import os
-import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+import bench_run  # noqa: E402
+from bench_run import BenchError, environment, run_deck  # noqa: E402
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)")
 FREQ = 5e6
 
 # locked controls at tt, from the slave bench
@@ -87,21 +84,6 @@ SWING = ("m1", "comp")
 SWING_PP = 0.332
 SWING_PERIODS = 8
 SWING_SPAN = 2
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        raise BenchError(f"{error.args[0]} is not set; the bench runs under signoff")
-    return folder, header, netlist, vdd
 
 
 def ac_pairs():
@@ -205,31 +187,9 @@ def swing_deck(header, netlist):
 
 
 def ngspice(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    started = time.monotonic()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - started
-
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"{path.name}: ngspice exited with {result.returncode}, see {log}")
-    errors = [line for line in text.splitlines()
-              if line.startswith("Error") or "failed" in line or "aborted" in line or "Timestep too small" in line]
-    if errors:
-        raise BenchError(f"{path.name}: {errors[0].strip()}")
-
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return values, seconds
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    return run_deck(deck)
 
 
 def value(values, name, deck):
@@ -288,14 +248,7 @@ def run(folder, header, netlist, vdd):
 
 
 def main():
-    try:
-        figures = run(*environment())
-    except (BenchError, OSError) as error:
-        print(f"load_bench.py: {error}", file=sys.stderr)
-        return 1
-    for name, number in figures.items():
-        print(f"{name} = {measure.plain(number)}")
-    return 0
+    return bench_run.main("load_bench.py", run, environment)
 
 
 if __name__ == "__main__":

@@ -2,20 +2,18 @@
 """Slave bench: brotune locked from reset, then an AC of a slave channel at the controls it reached."""
 
 import os
-import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 from string import Template
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+import bench_run  # noqa: E402
+from bench_run import BenchError, run_deck  # noqa: E402
 
 LEVELS = ["brotune.spice", "tune_core.spice", "tune_slave.spice", "lock_detect.spice"]
 COSIM_IMAGE = ROOT / "build" / "lock_detect.vvp"
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)")
 
 # a slow corner locks by 80 us at the latest, and the gear change at lock rings for a few us;
 # the controls are read once three successive five-period averages agree; the search may
@@ -36,18 +34,8 @@ AC_SEED_OFFSET = 7919
 VTN_STEP = 0.01
 
 
-class BenchError(Exception):
-    pass
-
-
 def environment():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        raise BenchError(f"{error.args[0]} is not set; the bench runs under signoff")
+    folder, header, netlist, vdd = bench_run.environment()
     fref = float(os.environ.get("SIGNOFF_FREF", "5e6"))
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     return folder, header, netlist, vdd, fref, seed
@@ -65,29 +53,7 @@ def copy_levels(folder):
 def ngspice(folder, name, template, values):
     deck = folder / f"{name}.sp"
     deck.write_text(Template((ROOT / "benches" / template).read_text()).safe_substitute(values))
-    log = folder / f"{name}.log"
-    started = time.monotonic()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - started
-
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
-    errors = [line for line in text.splitlines()
-              if line.startswith("Error") or "failed" in line or "aborted" in line or "Timestep too small" in line]
-    if errors:
-        raise BenchError(f"{deck.name}: {errors[0].strip()}")
-
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures, seconds
+    return run_deck(deck)
 
 
 def require(figures, names, deck):
@@ -150,14 +116,7 @@ def run(folder, header, netlist, vdd, fref, seed):
 
 
 def main():
-    try:
-        figures = run(*environment())
-    except (BenchError, OSError) as error:
-        print(f"slave_bench.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {measure.plain(value)}")
-    return 0
+    return bench_run.main("slave_bench.py", run, environment)
 
 
 if __name__ == "__main__":

@@ -94,7 +94,7 @@ reference cycles and raises ``lock`` after two windows within 64 +-1.
 Figures
 -------
 
-.. list-table:: Tuner, ``signoff run signoff/brotune.toml`` on the circuit before the B pair went from 17/12 to 4/3 of A and the trim on ``m2`` from 110 to 156 fF; slave rows from ``signoff sim ... slave --samples 0`` on the current circuit. Extracted ``tune_unit`` in master and slave, the other cells from their schematics
+.. list-table:: ``signoff run signoff/brotune.toml`` in CI on a clean clone of commit d47dbe1. Extracted ``tune_unit`` in master and slave, the other cells from their schematics
    :header-rows: 1
 
    * - Figure
@@ -108,81 +108,85 @@ Figures
      - yes / yes / yes
      - yes / yes / yes
    * - settle time at 4.5 / 5.0 / 5.5 MHz (us, from power-up)
-     - 11.1 / 9.5 / 10.7
-     - 20.8 / 12.4 / 34.3
-     - 15.5 / 13.2 / 20.5
-     - 14.6 / 8.6 / 10.1
+     - 9.9 / 7.2 / 10.1
+     - 13.1 / 11.6 / 14.5
+     - 10.6 / 11.6 / 26.3
+     - 9.7 / 7.7 / 6.9
    * - lock rising at 4.5 / 5.0 / 5.5 MHz (us)
      - 47.7 / 30.5 / 39.5
      - 47.7 / 43.3 / 39.5
-     - 47.7 / 30.5 / 39.5
-     - 47.7 / 30.5 / 39.5
+     - 47.7 / 30.5 / 51.2
+     - 33.4 / 30.5 / 39.5
    * - frequency peak-to-peak after lock at 4.5 / 5.0 / 5.5 MHz (%)
-     - 0.040 / 0.171 / 0.016
-     - 0.034 / 0.072 / 0.032
-     - 0.028 / 0.175 / 0.024
-     - 0.048 / 0.095 / 0.023
+     - 0.035 / 0.115 / 0.020
+     - 0.033 / 0.122 / 0.019
+     - 0.051 / 0.129 / 0.025
+     - 0.041 / 0.077 / 0.018
    * - amplitude at 5 MHz (mVpp)
-     - 332.7
-     - 319.4
-     - 328.5
-     - 340.3
+     - 332.4
+     - 319.7
+     - 327.3
+     - 338.0
    * - start-up peak at 4.5 / 5.0 / 5.5 MHz (mVpp)
-     - 507 / 504 / 607
-     - 603 / 435 / 605
-     - 593 / 539 / 576
-     - 514 / 439 / 471
+     - 438 / 461 / 524
+     - 421 / 444 / 512
+     - 464 / 530 / 532
+     - 427 / 384 / 422
    * - ``vc`` preset error at release (mV)
      - 0.7
      - -4.3
      - -1.3
      - 1.9
    * - supply current at 5 MHz (mA)
-     - 1.182
-     - 1.135
-     - 1.168
-     - 1.199
+     - 1.191
+     - 1.139
+     - 1.172
+     - 1.212
    * - slave -3 dB frequency, -90 degree frequency (MHz) and Q
-     - 5.020, 4.943, 0.719
-     - 5.102, 4.969, 0.727
-     - 5.110, 5.016, 0.721
-     - 5.055, 4.937, 0.725
+     - 4.946, 4.792, 0.731
+     - 5.056, 4.840, 0.742
+     - 5.059, 4.884, 0.734
+     - 4.960, 4.762, 0.739
    * - slave DC gain
-     - 1.576
-     - 1.456
-     - 1.437
-     - 1.793
+     - 1.594
+     - 1.461
+     - 1.443
+     - 1.823
    * - ``vtn`` ripple at lock, peak-to-peak (mV)
+     - 0.98
      - 1.01
-     - 0.82
-     - 0.48
-     - 1.33
+     - 0.68
+     - 1.44
    * - one unit's f_u at the held controls (MHz)
-     - 5.181
-     - 4.651
-     - 5.009
-     - 5.664
+     - 5.745
+     - 5.371
+     - 5.381
+     - 6.455
    * - common-mode loop phase margin (deg)
-     - 68.8
-     - 75.2
-     - 73.8
-     - 64.6
+     - 66.8
+     - 74.1
+     - 72.0
+     - 62.8
 
 The lock transient at 5 MHz at the four corners (``make tuner-corners-png`` from the runs of
 the table):
 
 .. image:: tuner_corners.png
 
-At every corner the frequency is inside 0.5 % within 15 us; the amplitude overshoots to 435 to
-540 mVpp, is pulled back by the fast path and then the PI loop, and settles from above over
-about 20 us (slowest at ff_cold, 340 mVpp at the end of the run). At ss_hot the amplitude rings
-twice before it settles. ``lock`` rises at the first possible window, 30.5 us, except at ss_cold,
-one window later. The slave's -3 dB point is 0.4 to 2.2 % above 5 MHz with Q 0.719 to 0.727. The current
-circuit's tuner at 5 MHz (``signoff sim ... tuner``) settles in 7.95 us at tt and 10.4 us at
-ss_cold, locks at 30.5 and 43.3 us, holds 333.7 and 319.8 mVpp, and draws 1.164 and 1.117 mA.
+At every corner the frequency is inside 0.5 % within 12 us and stays within 0.13 % after
+``lock``; the amplitude overshoots to 384 to 530 mVpp, is pulled back by the fast path and
+then the PI loop, and settles from above over about 20 to 30 us, with no ringing after that.
+At ss_hot the frequency undershoots to 4.5 MHz and rings once, and the amplitude peaks twice
+(530 and about 460 mVpp) before it settles; at ss_cold the oscillation starts about 4 us later
+than at the other corners. ``lock`` rises at the first possible window, 30.5 us at 5 MHz,
+except at ss_cold, one window later. The twelve runs at 4.5, 5.0 and 5.5 MHz read the same way
+(frequency and amplitude every 6 us); the longest pull-in is ss_hot with 5.5 MHz, 26.3 us, from
+a start 16 % low. The slave's -3 dB point is 1.1 % below to 1.2 % above 5 MHz with Q 0.731 to
+0.742.
 ``signoff/pending`` lists every row that is not met.
 
-Reset held for 100 us (``make long-reset``, tt, 5 MHz, same netlists): ``m1`` stays below
+Reset held for 100 us (``make long-reset``, tt, 5 MHz, on the circuit before the B pair, the
+dummy detectors and the V/I preset changed; not rerun since): ``m1`` stays below
 0.3 mVpp in reset, the frequency settles 7.8 us after release, ``lock`` rises 27.5 us after it,
 the start-up peak is 564 mVpp and the locked amplitude 333 mVpp.
 

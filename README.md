@@ -39,23 +39,25 @@ plot).
 
 ## Results
 
-Figures from `signoff run signoff/brotune.toml` on the previous circuit (B pair 17/12 of A, 110 fF trim on `m2`) unless a row names another run, fixed seeds: the drawn
-`tune_unit` (Magic layout, capacitance extracted) in master and slave, every other cell from
-its schematic. `signoff/pending` lists every row that is not met, with its reason.
+Figures from `signoff run signoff/brotune.toml` in CI on a clean clone of commit d47dbe1
+(`make test`), fixed seeds: the drawn `tune_unit` (Magic layout, capacitance extracted) in
+master and slave, every other cell from its schematic. `signoff/pending` lists every row that
+is not met, with its reason.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| settle_5m0 (us, 5 MHz) | at most 40 | 9.5 | 12.4 | 13.2 | 8.6 | met |
-| lock_4m5_5m5 (us, 4.5 / 5.5 MHz) | at most 80 | 11.1 / 10.7 | 20.8 / 34.3 | 15.5 / 20.5 | 14.6 / 10.1 | met |
-| amplitude (mVpp) | 308.75 to 341.25 | 332.7 | 319.4 | 328.5 | 340.3 | met |
-| freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.040 / 0.171 / 0.016 | 0.034 / 0.072 / 0.032 | 0.028 / 0.175 / 0.024 | 0.048 / 0.095 / 0.023 | met |
-| slave_fc (%, `signoff sim ... slave`, current circuit) | at most 3 | 0.39 | 2.04 | 2.21 | 1.10 | met |
-| slave_q (same runs) | 0.6364 to 0.7778 | 0.719 | 0.727 | 0.721 | 0.725 | met |
-| slave_fc_sigma (%, 20 samples, before the B ratio change) | at most 1 | 7.2 (19 samples gave a value) | | | | open |
-| supply_current (mA) | at most 3.5 | 1.182 | | | | met |
+| settle_5m0 (us, 5 MHz) | at most 40 | 7.2 | 11.6 | 11.6 | 7.7 | met |
+| lock_4m5_5m5 (us, 4.5 / 5.5 MHz) | at most 80 | 9.9 / 10.1 | 13.1 / 14.5 | 10.6 / 26.3 | 9.7 / 6.9 | met |
+| amplitude (mVpp) | 308.75 to 341.25 | 332.4 | 319.7 | 327.3 | 338.0 | met |
+| freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.035 / 0.115 / 0.020 | 0.033 / 0.122 / 0.019 | 0.051 / 0.129 / 0.025 | 0.041 / 0.077 / 0.018 | met |
+| slave_fc (%, size of the error; -3 dB at 4.946 / 5.056 / 5.059 / 4.960 MHz) | at most 3 | 1.08 | 1.13 | 1.19 | 0.80 | met |
+| slave_q | 0.6364 to 0.7778 | 0.731 | 0.742 | 0.734 | 0.739 | met |
+| slave_fc_sigma (%, 20 samples) | at most 1 | 5.89 (20 of 20 samples gave a value) | | | | open |
+| load_m2_m1, load_s1_m1, load_s2_m2 (fF, project rows) | 20, 10, 100 | -1.2, +1.3, +80.9 | +2.7, +4.8, +74.9 | +8.1, +9.4, +77.8 | -10.7, -7.3, +84.0 | met |
+| supply_current (mA) | at most 3.5 | 1.191 | | | | met |
 | function_tt | locked | 1 | | | | met |
 | function | locked | 1 | 1 | 1 | 1 | met |
-| cmfb_phase_margin (deg) | at least 45 | 68.8 | 75.2 | 73.8 | 64.6 | met |
+| cmfb_phase_margin (deg) | at least 45 | 66.8 | 74.1 | 72.0 | 62.8 | met |
 | pll_phase_margin, amp_phase_margin, model_vc, model_hd3 | | model not built | | | | open |
 | logic_bench, logic_reset, flow rows | | not built | | | | open |
 
@@ -105,10 +107,7 @@ mismatch seeds at ss_hot with 5.5 MHz and at ff_cold with 4.5 MHz), `make lock-c
 
 ## Run time
 
-The tuner bench with the extracted unit took 28.5 minutes of wall time for its 85 us (run
-`tuner tt fref=5e6` of `make signoff` in the work tree, while 11 ngspice runs shared the
-8 cores); a slave run from reset took 6.5 to 8.7 minutes.
-`signoff run` of both configurations took 70 minutes on 8 cores in the work tree (`make
-signoff`, 435 CPU minutes, with other runs beside it), and the whole of CI on a clean clone
-took 53 minutes (`ci wall time: 3204 s`, 391 CPU minutes), most of them in the 24 slave runs
-from reset; this is above the plan's 30 minutes.
+In CI on a clean clone of commit d47dbe1 (8 cores) the whole of `make test` took 128
+minutes (`ci wall time: 7689 s`). The twelve tuner runs with the extracted unit take 45 to 50
+minutes each when eight of them share the cores, and the 24 slave runs from reset 10 to 20
+minutes each; this is above the plan's 30 minutes.

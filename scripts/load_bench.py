@@ -28,6 +28,11 @@ CLOCK_LEVELS = {"low": 0, "high": 1}
 # a unit output that is no driven node keeps only its own 2 pF; 1 GH closes it at dc alone
 UNIT_FREE = "l{t} {t}_p {t}_n 1e9"
 SHORT = ["x{t} {p} {n} vdd vdd 0 tune_short"]
+# the twins of m1's loads that m2, s1 and s2 carry: a detector with its outputs on vdd, and
+# MIM for the comparator's and phase detector's gates
+DUMMY_DET = ["x{t} {p} {n} {b}_vtap vdd vdd vdd vdd 0 tune_det"]
+DUMMY_CAPS = ["x{t}_p {p} 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1",
+              "x{t}_n {n} 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1"]
 
 LOADS = {
     "m1": {
@@ -46,19 +51,17 @@ LOADS = {
     "m2": {
         "u1": ["x{t} {n} {p} {b}_vcm {b}_vcm {t}_p {t}_n vtn vqn {b}_vcm {b}_u1 vdd 0 tune_unit", UNIT_FREE],
         "short": SHORT,
-        "det": ["x{t} {p} {n} {b}_vtap vdd vdd vdd vdd 0 tune_det"],
-        "caps": ["x{t}_p {p} 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1",
-                 "x{t}_n {n} 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1"],
+        "det": DUMMY_DET,
+        "caps": DUMMY_CAPS,
     },
     "s1": {
         "u4": ["x{t} {p} {n} {t}_n {t}_p {t}_p {t}_n vtn vqn {b}_vcm {b}_u4 vdd 0 tune_unit"],
-        "det": ["x{t} {p} {n} {b}_vtap vdd vdd vdd vdd 0 tune_det"],
-        "caps": ["x{t}_p {p} 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1",
-                 "x{t}_n {n} 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1"],
+        "det": DUMMY_DET,
+        "caps": DUMMY_CAPS,
         "short": SHORT,
     },
     "s2": {
-        "det": ["x{t} {p} {n} {b}_vtap vdd vdd vdd vdd 0 tune_det"],
+        "det": DUMMY_DET,
         "u3": ["x{t} {n} {p} {b}_vcm {b}_vcm {t}_p {t}_n vtn vqn {b}_vcm {b}_u3 vdd 0 tune_unit", UNIT_FREE],
         "u4": ["x{t} {b}_vcm {b}_vcm {n} {p} {p} {n} vtn vqn {b}_vcm {b}_u4 vdd 0 tune_unit"],
         "short": SHORT,

@@ -109,8 +109,9 @@ extracted unit in master and slave.
      - ``tune_pd`` uses cascoded output mirrors; 20 mismatch samples at tt give 0.064 uA
        sigma in the wide gear and 0.019 uA in the narrow one (``make pd-offset-mc``, after the
        mirror became 12/4 units with a 0.4 output).
-     - ``make pd-offset-mc``: 0.052 uA sigma in the wide gear at ss and 100 C, below a third
-       of the beat note's 0.3 uA there. ``make mismatch-acquisition``: the three seeds at
+     - ``make pd-offset-mc``: 0.052 uA sigma in the wide gear at ss and 100 C; its three
+       sigma, 0.16 uA, stays below the beat note's pull-in current of about 0.3 uA there
+       (phase-domain estimate from the loop budget of that corner). ``make mismatch-acquisition``: the three seeds at
        ff_cold with 4.5 MHz lock; at ss_hot with 5.5 MHz one of three locks and two stay 17 to
        21 % low (*open*, ``mismatch_acquisition``, ``doc/failures/mismatch_acquisition.rst``).
    * - S2

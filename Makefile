@@ -149,7 +149,8 @@ det-mismatch: build/tune_det.spice build/tune_qamp.spice build/tune_bias.spice b
 	    if (n["mismatch_pct"]) printf "amplitude_sigma_pct = %.4f\n", sigma["mismatch_pct"]/2 }' samples.txt; \
 	test $$failed -eq 0
 
-# integrator unit layout from the kit's generators in Magic, and its picture;
+# integrator unit layout from the kit's generators in Magic, its extraction with the fingers
+# of each device folded into one for the transients, and its picture;
 # paths stay relative so that a planted copy of the project builds into its own tree
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
@@ -160,6 +161,10 @@ layout:
 	rm -f build/layout/tune_unit.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tune_unit.tcl < /dev/null > tune_unit.log 2>&1
 	@grep '^tune_unit: ' build/layout/tune_unit.log && test -s build/layout/tune_unit.gds
+	rm -f build/layout/tune_unit_fingers.spice build/layout/tune_unit_extracted.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl < /dev/null > extract.log 2>&1
+	@grep -q 'exttospice finished' build/layout/extract.log && test -s build/layout/tune_unit_fingers.spice
+	$(PYTHON) scripts/merge_fingers.py build/layout/tune_unit_fingers.spice --out build/layout/tune_unit_extracted.spice
 
 layout-png: layout
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/tune_unit.gds --out doc/tune_unit_layout.png

@@ -49,7 +49,29 @@ iseed xdut.xcore.m1_p xdut.xcore.m1_n trrandom(1 10n 0 {seed_amp} 0)
 
 .control
 set num_threads=1
+
+* XSPICE drops trtol to 1 for the whole circuit when any A device is present; here the only
+* ones are the lock detector's bridges, which count edges, so the analog parts keep the default
+set xtrtol=7
+save v(xdut.xcore.m1_p) v(xdut.xcore.m1_n) v(lock) v(rst_n) v(vdd) i(vsup) v(vtn) v(vqn)
+save v(xdut.xcore.vc) v(xdut.xcore.vc_mid) v(xdut.xcore.qint) v(out_p) v(out_n)
+
+* lock is unknown until reset has acted, so its trigger is armed only after the release
+stop when v(rst_n) > 0.9
 run
+let lock_level = 0.8*v(vdd)[length(time) - 1]
+delete all
+stop when v(lock) > $&lock_level
+resume
+
+* once lock rises, the run holds for the ripple span after it and then ends
+let last = length(time) - 1
+if v(lock)[last] > lock_level
+  let hold_end = time[last] + 16u
+  delete all
+  stop when time > $&hold_end
+  resume
+end
 let m1 = v(xdut.xcore.m1_p) - v(xdut.xcore.m1_n)
 
 set wr_singlescale

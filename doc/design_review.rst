@@ -43,9 +43,9 @@ extracted unit in master and slave.
      - The master is tuned at full amplitude and the slave judged small-signal; gm and Q
        compression put the slave cutoff 1.6 to 2.1 % high.
      - Medium
-     - Degenerated pairs in the unit; the slave bench prints one unit's small-signal
-       unity-gain frequency at the held controls.
-     - Slave bench, ``unit_fu_mhz`` against the locked 5 MHz.
+     - Degenerated pairs in the unit; the slave bench takes the channel's small-signal cutoff
+       at the master's locked controls.
+     - Slave bench, row ``slave_fc``.
    * - R5
      - 20 fF on ``s1`` moves the cutoff by 1 %, and U4's B gates plus the output load on
        ``s2`` fail the Q row.

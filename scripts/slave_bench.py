@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Slave bench: brotune locked from reset, then an AC of a slave channel at the controls it reached."""
+"""Slave bench: brotune locked from reset, then, in the same run, the AC of a slave channel at the controls it reached."""
 
 import os
 import sys
@@ -24,21 +24,17 @@ VTN_BAND = 0.5e-3
 VQN_BAND = 1e-3
 
 LOCK_FIGURES = ["lock_rise_us", "tran_end_us", "lock_min", "vtn_avg", "vqn_avg", "vcm_avg", "vtap_avg",
-                "vtn_ripple_mv"]
-AC_FIGURES = ["unit_fu_hz", "unit_fu_up_hz"]
+                "vtn_ripple_mv", "vc_avg", "qint_avg"]
+AC_FIGURES = ["vtn_op", "vqn_op", "vtn_up"]
 
-# a fixed offset keeps the AC run's mismatch draws apart from those of the lock run
-AC_SEED_OFFSET = 7919
-
-# held controls step up by this much for the unit's df/dvtn
-VTN_STEP = 0.01
+# held vc steps up by this much for the channel's dfc/dvtn
+VC_STEP = 0.01
 
 
 def environment():
     folder, header, netlist, vdd = bench_run.environment()
     fref = float(os.environ.get("SIGNOFF_FREF", "5e6"))
-    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    return folder, header, netlist, vdd, fref, seed
+    return folder, header, netlist, vdd, fref
 
 
 def copy_levels(folder):
@@ -62,55 +58,54 @@ def require(figures, names, deck):
         raise BenchError(f"{deck}: no {', '.join(missing)}")
 
 
-def run(folder, header, netlist, vdd, fref, seed):
+def run(folder, header, netlist, vdd, fref):
     if not COSIM_IMAGE.is_file():
         raise BenchError(f"no {COSIM_IMAGE}, the lock detector's image (make cosim)")
     levels = copy_levels(folder)
-    common = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "LEVELS": levels, "FREF": f"{fref:g}"}
+    values = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "LEVELS": levels, "FREF": f"{fref:g}",
+              "TSTOP": TSTOP, "MAX_BLOCKS": MAX_BLOCKS, "VTN_BAND": f"{VTN_BAND:g}", "VQN_BAND": f"{VQN_BAND:g}",
+              "LOCK_LEVEL": f"{0.8 * vdd:g}", "VC_STEP": f"{VC_STEP:g}"}
+    printed, seconds = ngspice(folder, "slave", "slave.sp", values)
 
-    # lock run
-    settings = {"TSTOP": TSTOP, "MAX_BLOCKS": MAX_BLOCKS, "VTN_BAND": f"{VTN_BAND:g}", "VQN_BAND": f"{VQN_BAND:g}",
-                "LOCK_LEVEL": f"{0.8 * vdd:g}"}
-    lock, lock_seconds = ngspice(folder, "slave_lock", "slave_lock.sp", dict(common, **settings))
-    if "lock_rise_us" not in lock:
-        raise BenchError(f"lock did not rise within {TSTOP}s, see {folder / 'slave_lock.log'}")
-    if "unsettled_blocks" in lock:
-        swing = f", vtn's last three averages span {lock['vtn_swing_mv']:.2f} mV" if "vtn_swing_mv" in lock else ""
-        raise BenchError(f"the controls did not settle in {lock['unsettled_blocks']:.0f} blocks of five periods "
-                         f"after lock rose at {lock['lock_rise_us']:.2f} us{swing}")
-    require(lock, LOCK_FIGURES, "slave_lock.sp")
-    if lock["lock_min"] < 0.8 * vdd:
-        raise BenchError(f"lock fell again within the averaging span (down to {lock['lock_min']:.3f} V)")
+    # lock and settling
+    if "lock_rise_us" not in printed:
+        raise BenchError(f"lock did not rise within {TSTOP}s, see {folder / 'slave.log'}")
+    if "unsettled_blocks" in printed:
+        swing = f", vtn's last three averages span {printed['vtn_swing_mv']:.2f} mV" if "vtn_swing_mv" in printed else ""
+        raise BenchError(f"the controls did not settle in {printed['unsettled_blocks']:.0f} blocks of five periods "
+                         f"after lock rose at {printed['lock_rise_us']:.2f} us{swing}")
+    require(printed, LOCK_FIGURES, "slave.sp")
+    if printed["lock_min"] < 0.8 * vdd:
+        raise BenchError(f"lock fell again within the averaging span (down to {printed['lock_min']:.3f} V)")
 
-    # ac run
-    held = {"VTN": f"{lock['vtn_avg']:.6f}", "VQN": f"{lock['vqn_avg']:.6f}", "VCM": f"{lock['vcm_avg']:.6f}",
-            "VTAP": f"{lock['vtap_avg']:.6f}", "VTN_UP": f"{lock['vtn_avg'] + VTN_STEP:.6f}",
-            "SEED": seed + AC_SEED_OFFSET}
-    unit, ac_seconds = ngspice(folder, "slave_ac", "slave_ac.sp", dict(common, **held))
-    require(unit, AC_FIGURES, "slave_ac.sp")
+    # ac at the held controls
+    require(printed, AC_FIGURES, "slave.sp")
     try:
         slave = measure.measure_slave(str(folder / "slave_ac.dat"), fref)
+        up = measure.measure_slave(str(folder / "slave_ac_up.dat"), fref)
     except measure.MeasureError as error:
         raise BenchError(str(error))
-
-    fu = unit["unit_fu_hz"]
-    dfdv = (unit["unit_fu_up_hz"] - fu) / VTN_STEP
+    step = printed["vtn_up"] - printed["vtn_op"]
+    if step <= 0:
+        raise BenchError(f"vtn does not rise with vc ({step * 1e3:.3f} mV for {VC_STEP * 1e3:g} mV)")
+    dfdv = (up["fc_mhz"] - slave["fc_mhz"]) / step
     if dfdv <= 0:
-        raise BenchError(f"the unit's f_u does not rise with vtn ({dfdv / 1e6:.3f} MHz/V)")
+        raise BenchError(f"the slave's cutoff does not rise with vtn ({dfdv:.3f} MHz/V)")
+
     figures = dict(slave)
     figures.update({
-        "unit_fu_mhz": fu / 1e6,
-        "unit_dfdvtn_mhz_per_v": dfdv / 1e6,
-        "lock_rise_us": lock["lock_rise_us"],
-        "tran_end_us": lock["tran_end_us"],
-        "vtn_v": lock["vtn_avg"],
-        "vqn_v": lock["vqn_avg"],
-        "vcm_v": lock["vcm_avg"],
-        "vtap_v": lock["vtap_avg"],
-        "vtn_ripple_mv": lock["vtn_ripple_mv"],
-        "vtn_ripple_pct": lock["vtn_ripple_mv"] * 1e-3 * dfdv / fu * 100,
-        "lock_run_s": lock_seconds,
-        "ac_run_s": ac_seconds,
+        "dfc_dvtn_mhz_per_v": dfdv,
+        "lock_rise_us": printed["lock_rise_us"],
+        "tran_end_us": printed["tran_end_us"],
+        "vtn_v": printed["vtn_avg"],
+        "vqn_v": printed["vqn_avg"],
+        "vcm_v": printed["vcm_avg"],
+        "vtap_v": printed["vtap_avg"],
+        "vtn_held_err_mv": (printed["vtn_op"] - printed["vtn_avg"]) * 1e3,
+        "vqn_held_err_mv": (printed["vqn_op"] - printed["vqn_avg"]) * 1e3,
+        "vtn_ripple_mv": printed["vtn_ripple_mv"],
+        "vtn_ripple_pct": printed["vtn_ripple_mv"] * 1e-3 * dfdv / slave["fc_mhz"] * 100,
+        "run_s": seconds,
     })
     return figures
 

@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,27 +20,27 @@ spec.loader.exec_module(slave_bench)
 
 VDD = 1.8
 LOCKED = {"lock_rise_us": 30.5, "tran_end_us": 36.5, "lock_min": VDD, "vtn_avg": 1.1335, "vqn_avg": 0.6137,
-          "vcm_avg": 1.0514, "vtap_avg": 0.7307, "vtn_ripple_mv": 1.0}
-UNIT = {"unit_fu_hz": 5.0e6, "unit_fu_up_hz": 5.2e6}
+          "vcm_avg": 1.0514, "vtap_avg": 0.7307, "vtn_ripple_mv": 1.0, "vc_avg": 1.0531, "qint_avg": 0.7145,
+          "vtn_op": 1.1337, "vqn_op": 0.6136, "vtn_up": 1.1437}
 
-# stand-in for ngspice: prints the canned log of its deck and, for the ac deck, writes a
-# Butterworth response with the f0 and Q given in the environment
+# stand-in for ngspice: prints the canned log and writes two Butterworth responses, the first
+# with the f0 and Q given in the environment and the second with f0 raised by FAKE_UP
 FAKE_NGSPICE = """#!{python}
 import math, os, sys
 import numpy as np
-deck = sys.argv[-1]
-name = deck[:-3]
-print(open(os.environ["FAKE_" + name.upper()]).read())
-if name == "slave_ac" and "FAKE_Q" in os.environ:
-    f0, q = float(os.environ["FAKE_F0"]), float(os.environ["FAKE_Q"])
-    freq = np.logspace(5, 8, 301)
-    s = 2j * np.pi * freq
-    w0 = 2 * np.pi * f0
-    h = -1.42 * w0**2 / (s**2 + s * w0 / q + w0**2)
-    with open("slave_ac.dat", "w") as handle:
-        handle.write(" frequency hmag hph\\n")
-        for row in zip(freq, np.abs(h), np.unwrap(np.angle(h))):
-            handle.write(" %.8e %.8e %.8e\\n" % row)
+print(open(os.environ["FAKE_LOG"]).read())
+if "FAKE_Q" in os.environ:
+    q = float(os.environ["FAKE_Q"])
+    for name, f0 in [("slave_ac.dat", float(os.environ["FAKE_F0"])),
+                     ("slave_ac_up.dat", float(os.environ["FAKE_F0"]) * float(os.environ["FAKE_UP"]))]:
+        freq = np.logspace(5, 8, 301)
+        s = 2j * np.pi * freq
+        w0 = 2 * np.pi * f0
+        h = -1.42 * w0**2 / (s**2 + s * w0 / q + w0**2)
+        with open(name, "w") as handle:
+            handle.write(" frequency hmag hph\\n")
+            for row in zip(freq, np.abs(h), np.unwrap(np.angle(h))):
+                handle.write(" %.8e %.8e %.8e\\n" % row)
 sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
 """
 
@@ -66,18 +67,16 @@ def bench(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_SEED", "3")
     monkeypatch.setenv("FAKE_F0", "5e6")
     monkeypatch.setenv("FAKE_Q", str(1 / math.sqrt(2)))
+    monkeypatch.setenv("FAKE_UP", "1.04")
 
-    def set_logs(lock, unit, lock_extra="", unit_extra=""):
-        (tmp_path / "lock.log").write_text(log_text(lock, lock_extra))
-        (tmp_path / "ac.log").write_text(log_text(unit, unit_extra))
-        monkeypatch.setenv("FAKE_SLAVE_LOCK", str(tmp_path / "lock.log"))
-        monkeypatch.setenv("FAKE_SLAVE_AC", str(tmp_path / "ac.log"))
+    def set_log(printed, extra=""):
+        (tmp_path / "slave.log").write_text(log_text(printed, extra))
+        monkeypatch.setenv("FAKE_LOG", str(tmp_path / "slave.log"))
 
-    set_logs(LOCKED, UNIT)
-    bench.set_logs = set_logs
+    set_log(LOCKED)
+    bench.set_log = set_log
     bench.folder = folder
     return bench
 
@@ -95,25 +94,25 @@ def test_known_answer(bench, capsys):
     assert figures["q"] == pytest.approx(1 / math.sqrt(2), rel=3e-3)
     assert figures["fc_err_pct"] == pytest.approx(0, abs=0.1)
     assert figures["f0_mhz"] == pytest.approx(5.0, rel=1e-3)
-    assert figures["unit_fu_mhz"] == pytest.approx(5.0)
-    assert figures["unit_dfdvtn_mhz_per_v"] == pytest.approx(20.0)
+    # 4 % of 5 MHz for 10 mV of vtn
+    assert figures["dfc_dvtn_mhz_per_v"] == pytest.approx(20.0, rel=1e-2)
     # 1 mV of ripple at 20 MHz/V on 5 MHz
-    assert figures["vtn_ripple_pct"] == pytest.approx(0.4)
+    assert figures["vtn_ripple_pct"] == pytest.approx(0.4, rel=1e-2)
     assert figures["vtn_v"] == pytest.approx(1.1335)
+    assert figures["vtn_held_err_mv"] == pytest.approx(0.2)
+    assert figures["vqn_held_err_mv"] == pytest.approx(-0.1)
     assert figures["lock_rise_us"] == pytest.approx(30.5)
 
 
-def test_held_controls_reach_the_ac_deck(bench, capsys):
+def test_settings_reach_the_deck(bench, capsys):
     code, _, _ = run(capsys)
-    deck = (bench.folder / "slave_ac.sp").read_text()
+    deck = (bench.folder / "slave.sp").read_text()
 
     assert code == 0
-    assert "vhtn htn 0 1.133500" in deck
-    assert "vhqn hqn 0 0.613700" in deck
-    assert "alter vhtn dc = 1.143500" in deck
-    assert f".option seed={3 + slave_bench.AC_SEED_OFFSET}" in deck
+    assert "let vc_up = vc_avg + 0.01" in deck
+    assert "stop when v(lock) > 1.44" in deck
     assert str(bench.folder / "cells.spice") in deck
-    assert "$" not in deck.replace("$&", "")
+    assert not re.findall(r"\$[A-Z_]+", deck)
 
 
 def test_cutoff_error_has_its_sign(bench, capsys, monkeypatch):
@@ -127,7 +126,7 @@ def test_cutoff_error_has_its_sign(bench, capsys, monkeypatch):
 
 def test_lock_that_never_rises_fails(bench, capsys):
     unlocked = {name: value for name, value in LOCKED.items() if name == "lock_min"}
-    bench.set_logs(unlocked, UNIT)
+    bench.set_log(unlocked)
     code, figures, err = run(capsys)
 
     assert code != 0 and not figures
@@ -135,7 +134,7 @@ def test_lock_that_never_rises_fails(bench, capsys):
 
 
 def test_controls_that_never_settle_fail(bench, capsys):
-    bench.set_logs({"lock_rise_us": 30.5, "unsettled_blocks": 30, "vtn_swing_mv": 12.5}, UNIT)
+    bench.set_log({"lock_rise_us": 30.5, "unsettled_blocks": 30, "vtn_swing_mv": 12.5})
     code, figures, err = run(capsys)
 
     assert code != 0 and not figures
@@ -143,29 +142,37 @@ def test_controls_that_never_settle_fail(bench, capsys):
 
 
 def test_lock_lost_in_the_span_fails(bench, capsys):
-    bench.set_logs(dict(LOCKED, lock_min=0.2), UNIT)
+    bench.set_log(dict(LOCKED, lock_min=0.2))
     code, figures, err = run(capsys)
 
     assert code != 0 and not figures
     assert "lock fell" in err
 
 
-def test_unit_that_slows_with_vtn_fails(bench, capsys):
-    bench.set_logs(LOCKED, {"unit_fu_hz": 5.0e6, "unit_fu_up_hz": 4.9e6})
+def test_cutoff_that_falls_with_vtn_fails(bench, capsys, monkeypatch):
+    monkeypatch.setenv("FAKE_UP", "0.98")
     code, figures, err = run(capsys)
 
     assert code != 0 and not figures
-    assert "does not rise" in err
+    assert "cutoff does not rise" in err
+
+
+def test_vtn_that_falls_with_vc_fails(bench, capsys):
+    bench.set_log(dict(LOCKED, vtn_up=1.1300))
+    code, figures, err = run(capsys)
+
+    assert code != 0 and not figures
+    assert "vtn does not rise" in err
 
 
 @pytest.mark.parametrize("extra", ["Error: measure vtn_avg failed\n", " meas tran vtn_pp pp v(vtn) failed!\n",
                                    "doAnalyses: TRAN:  Timestep too small; time = 2.1e-05\n"])
 def test_ngspice_error_fails(bench, capsys, extra):
-    bench.set_logs(LOCKED, UNIT, lock_extra=extra)
+    bench.set_log(LOCKED, extra)
     code, figures, err = run(capsys)
 
     assert code != 0 and not figures
-    assert "slave_lock.sp" in err
+    assert "slave.sp" in err
 
 
 def test_ngspice_exit_code_fails(bench, capsys, monkeypatch):
@@ -177,11 +184,19 @@ def test_ngspice_exit_code_fails(bench, capsys, monkeypatch):
 
 
 def test_missing_ac_figure_fails(bench, capsys):
-    bench.set_logs(LOCKED, {"unit_fu_hz": 5.0e6})
+    bench.set_log({name: value for name, value in LOCKED.items() if name != "vtn_up"})
     code, figures, err = run(capsys)
 
     assert code != 0 and not figures
-    assert "unit_fu_up_hz" in err
+    assert "vtn_up" in err
+
+
+def test_missing_ac_file_fails(bench, capsys, monkeypatch):
+    monkeypatch.delenv("FAKE_Q")
+    code, figures, err = run(capsys)
+
+    assert code != 0 and not figures
+    assert "slave_ac.dat" in err
 
 
 def test_unstable_slave_fails(bench, capsys, monkeypatch):
@@ -193,8 +208,8 @@ def test_unstable_slave_fails(bench, capsys, monkeypatch):
 
 
 def test_garbled_figure_is_not_read(bench, capsys):
-    bench.set_logs({name: value for name, value in LOCKED.items() if name != "vqn_avg"}, UNIT,
-                   lock_extra="vqn_avg = 6.1x7e-01\n")
+    bench.set_log({name: value for name, value in LOCKED.items() if name != "vqn_avg"},
+                  "vqn_avg = 6.1x7e-01\n")
     code, figures, err = run(capsys)
 
     assert code != 0 and not figures

@@ -90,18 +90,18 @@ corners each), `make pd-harmonics CORNERS=...`, `make comp-delay CORNERS=...` (t
 `make det-mismatch`, `make mismatch-acquisition` (the tuner from reset with three fixed
 mismatch seeds at ss_hot with 5.5 MHz and at ff_cold with 4.5 MHz), `make lock-cosim`, and
 `make long-reset` (the tuner with a 100 us reset).
-`make layout` draws the unit, `make layout-png` its picture.
+`make layout` draws and extracts the unit, `make layout-png` draws its picture.
 
 ## Tree
 
 | Path | Contents |
 |---|---|
 | `xschem/` | the eleven leaf cells, netlisted by `make` into `build/` |
-| `layout/` | the unit's layout, a Magic Tcl script |
+| `layout/` | the unit's layout and its extraction, Magic Tcl scripts |
 | `spice/` | the hand-written levels `tune_core`, `tune_slave`, `brotune`, and the lock detector's `d_cosim` wrapper |
 | `rtl/` | `lock_detect` in SystemVerilog, run in the transient through Icarus |
-| `benches/` | ngspice decks: `tuner`, the slave bench's two runs, `unit_cmfb`, block benches and the loop-budget benches |
-| `scripts/` | the measurement of the tuner and slave figures, set-up and plots |
+| `benches/` | ngspice decks: `tuner`, `slave` (lock, then the channel's AC in the same run), `unit_cmfb`, block benches and the loop-budget benches |
+| `scripts/` | the measurement of the tuner and slave figures, the command benches, the unit's finger folding, set-up and plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, notes on design failures |
 

@@ -45,12 +45,30 @@ same chips:
   slave run, whose transients differ only in the added holders. The locked state of those
   chips is not unique.
 
-Likely cause, not yet shown by a run. The master's frequency at given controls depends on its
-DC state, which mismatch sets and the loop does not hold. The Q pairs cancel the units' output
-conductance at the oscillation amplitude, so the master's differential DC gain is very high
-and its offset rides where the units' offsets put it, while the small-signal slave does not
-share that state.
+Diagnosis runs. These add ideal elements to copies of the tuner deck of samples 1, 7 and 9 and
+are not part of the design (tuner at tt, 5 MHz, extracted unit):
 
-Next step. Give the master a defined DC state, a differential DC path at each unit's output
-that the oscillation does not see (for example the reset shorts' devices kept weakly on through
-a high resistance), and rerun the 20 samples. The row stays in ``signoff/pending``.
+- A 1 H inductor across ``m1`` and across ``m2`` carries almost no current within the run, yet
+  the mean offset of ``m1`` changes sign in all three samples (+14.7 to -10.0 mV, -6.7 to
+  +13.4 mV and +13.1 to -11.1 mV), and the locked ``vtn`` follows it (1.1444 to 1.1642 V,
+  1.1657 to 1.1548 V and 1.1489 to 1.1739 V). The offset is therefore a state that the start-up
+  picks, not a fixed result of the draws, and the master's frequency at given controls moves
+  by about 4 % between the two states.
+- Turning the mismatch off in the units alone, or in the detectors alone (a local
+  ``MC_MM_SWITCH=0`` in the subcircuit), moves sample 7's ``vtn`` by +28.6 and +20.2 mV, and the
+  two moves do not add, as expected of a state that the start-up picks.
+- A 500 kOhm resistor across ``m1`` and across ``m2``, a differential DC path for the offset,
+  leaves the offsets at +14.0, -2.6 and -12.0 mV and ``vtn`` at 1.1599, 1.1505 and 1.1695 V
+  (nominal 1.1609 V), so the spread stays. At 150 kOhm the Q range is used up and the
+  nominal master does not start.
+
+Cause, as far as measured. With mismatch the master oscillates in one of two states whose
+waveforms differ in their mean (about +-14 mV on 330 mVpp), and whose frequencies at given
+``vtn`` and ``vqn`` differ by about 4 %. A DC path does not remove them, so the asymmetry lies
+in the waveform rather than in a DC offset of the outputs. The small-signal slave does not
+share either state, so the master's choice goes straight into the slave's cutoff.
+
+Next step. Find which half-circuit asymmetry selects the state (the Q pairs' threshold offset
+is the first suspect, since their cross-coupling is the unit's only positive feedback), then
+make the unit's large-signal waveform insensitive to it. The row stays in
+``signoff/pending``.

@@ -347,6 +347,14 @@ foreach net {a_p a_n b_p b_n out_p out_n vtn vqn vcm ibias vdd vss} {
     port make $index
 }
 
+# internal nets named as in the schematic, for the benches that probe them
+foreach net [lsort [array names track_at]] {
+    if {$net in {a_p a_n b_p b_n out_p out_n vtn vqn vcm ibias vdd vss}} { continue }
+    lassign $track_at($net) x y
+    box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
+    label $net c metal2
+}
+
 select top cell
 puts "tune_unit: [join [lmap v [box size] { format %.2f [expr {$v / 200.0}] }] { x }] um"
 gds write tune_unit.gds

@@ -34,7 +34,7 @@ Ports
    * - ``vcm``
      - output
      - common-mode reference for the channels' inputs, 1.01 to 1.10 V over the four corners
-       (slave bench, ``vcm_lock``, schematic)
+       (slave bench, ``vcm_v``, extracted unit)
    * - ``vtn``, ``vqn``
      - output
      - gm and Q tuning buses, gate loads only
@@ -94,7 +94,17 @@ reference cycles and raises ``lock`` after two windows within 64 +-1.
 Figures
 -------
 
-.. list-table:: ``signoff run signoff/brotune.toml`` in CI on a clean clone of commit d47dbe1. Extracted ``tune_unit`` in master and slave, the other cells from their schematics
+The tuner bench runs the whole IP from power-up with discharged loop filters. The slave bench
+runs it from reset until ``lock`` rises and the controls agree over three successive
+five-period averages, then, in the same ngspice run, holds ``vc`` and ``qint`` at their
+averages, asserts reset for the operating point and takes the AC of the slave channel with
+its output load. Every device keeps its mismatch draw from lock run to AC, and the held
+``vtn`` and ``vqn`` come within 0.04 mV of their averages at every corner. The simulated unit
+is the extraction of the drawn layout with each device's fingers folded into one device
+(``make layout``, ``scripts/merge_fingers.py``), and the transients keep ngspice's default
+truncation tolerance beside the lock detector's code models (``xtrtol``).
+
+.. list-table:: ``signoff run signoff/brotune.toml`` in CI on a clean clone of commit 9563adf. Extracted ``tune_unit`` (fingers folded) in master and slave, the other cells from their schematics
    :header-rows: 1
 
    * - Figure
@@ -108,30 +118,30 @@ Figures
      - yes / yes / yes
      - yes / yes / yes
    * - settle time at 4.5 / 5.0 / 5.5 MHz (us, from power-up)
-     - 9.9 / 7.2 / 10.1
-     - 13.1 / 11.6 / 14.5
-     - 10.6 / 11.6 / 26.3
-     - 9.7 / 7.7 / 6.9
+     - 8.8 / 7.2 / 10.0
+     - 12.4 / 11.2 / 17.4
+     - 11.7 / 14.8 / 26.9
+     - 9.7 / 7.8 / 6.0
    * - lock rising at 4.5 / 5.0 / 5.5 MHz (us)
-     - 47.7 / 30.5 / 39.5
-     - 47.7 / 43.3 / 39.5
-     - 47.7 / 30.5 / 51.2
      - 33.4 / 30.5 / 39.5
+     - 47.7 / 43.3 / 39.5
+     - 47.7 / 43.3 / 51.2
+     - 33.4 / 30.5 / 27.9
    * - frequency peak-to-peak after lock at 4.5 / 5.0 / 5.5 MHz (%)
-     - 0.035 / 0.115 / 0.020
-     - 0.033 / 0.122 / 0.019
-     - 0.051 / 0.129 / 0.025
-     - 0.041 / 0.077 / 0.018
+     - 0.028 / 0.156 / 0.030
+     - 0.035 / 0.091 / 0.023
+     - 0.036 / 0.106 / 0.027
+     - 0.026 / 0.137 / 0.021
    * - amplitude at 5 MHz (mVpp)
-     - 332.4
-     - 319.7
-     - 327.3
-     - 338.0
+     - 333.5
+     - 318.6
+     - 327.7
+     - 339.4
    * - start-up peak at 4.5 / 5.0 / 5.5 MHz (mVpp)
-     - 438 / 461 / 524
-     - 421 / 444 / 512
-     - 464 / 530 / 532
-     - 427 / 384 / 422
+     - 427 / 461 / 509
+     - 395 / 438 / 547
+     - 491 / 500 / 530
+     - 428 / 382 / 420
    * - ``vc`` preset error at release (mV)
      - 0.7
      - -4.3
@@ -139,29 +149,34 @@ Figures
      - 1.9
    * - supply current at 5 MHz (mA)
      - 1.191
-     - 1.139
-     - 1.172
-     - 1.212
+     - 1.143
+     - 1.176
+     - 1.208
    * - slave -3 dB frequency, -90 degree frequency (MHz) and Q
-     - 4.946, 4.792, 0.731
-     - 5.056, 4.840, 0.742
-     - 5.059, 4.884, 0.734
-     - 4.960, 4.762, 0.739
+     - 4.950, 4.797, 0.731
+     - 5.047, 4.836, 0.741
+     - 5.059, 4.886, 0.734
+     - 4.973, 4.768, 0.740
    * - slave DC gain
      - 1.594
-     - 1.461
+     - 1.462
      - 1.443
-     - 1.823
+     - 1.819
    * - ``vtn`` ripple at lock, peak-to-peak (mV)
-     - 0.98
-     - 1.01
-     - 0.68
-     - 1.44
-   * - one unit's f_u at the held controls (MHz)
-     - 5.745
-     - 5.371
-     - 5.381
-     - 6.455
+     - 0.99
+     - 0.91
+     - 0.51
+     - 1.54
+   * - slave cutoff against ``vtn`` (MHz/V)
+     - 21.4
+     - 24.1
+     - 11.3
+     - 33.6
+   * - ``vcm`` at lock (V)
+     - 1.054
+     - 1.065
+     - 1.104
+     - 1.014
    * - common-mode loop phase margin (deg)
      - 66.8
      - 74.1
@@ -173,16 +188,20 @@ the table):
 
 .. image:: tuner_corners.png
 
-At every corner the frequency is inside 0.5 % within 12 us and stays within 0.13 % after
-``lock``; the amplitude overshoots to 384 to 530 mVpp, is pulled back by the fast path and
-then the PI loop, and settles from above over about 20 to 30 us, with no ringing after that.
-At ss_hot the frequency undershoots to 4.5 MHz and rings once, and the amplitude peaks twice
-(530 and about 460 mVpp) before it settles; at ss_cold the oscillation starts about 4 us later
-than at the other corners. ``lock`` rises at the first possible window, 30.5 us at 5 MHz,
-except at ss_cold, one window later. The twelve runs at 4.5, 5.0 and 5.5 MHz read the same way
-(frequency and amplitude every 6 us); the longest pull-in is ss_hot with 5.5 MHz, 26.3 us, from
-a start 16 % low. The slave's -3 dB point is 1.1 % below to 1.2 % above 5 MHz with Q 0.731 to
-0.742.
+Each tuner run ends 16 us after ``lock`` rises, which holds the 10 us span of the frequency's
+peak-to-peak that starts 5 us after the rise. At 5 MHz the frequency is inside 0.5 % within
+15 us at every corner and stays within 0.16 % after ``lock``. The amplitude overshoots to 382
+to 500 mVpp, is pulled back by the fast path and then the PI loop, and settles from above over
+about 20 to 30 us, with no ringing after that. At ss_hot the oscillation grows at about 8 us
+while the frequency is still 5 to 9 % low, the amplitude peaks at 483 mVpp, the fast path
+pulls it down to 114 mVpp for about one microsecond (one cycle at 11.5 us), and it peaks again
+at 500 mVpp before it settles; the frequency is inside 0.5 % from 14.8 us. At ss_cold the
+oscillation starts about 4 us later than at the other corners. ``lock`` rises at the first possible window, 30.5 us at
+5 MHz, except at ss_cold and ss_hot, one window later. The twelve runs at 4.5, 5.0 and 5.5 MHz
+read the same way (frequency and amplitude every 4 or 6 us); the longest pull-in is ss_hot
+with 5.5 MHz, 26.9 us, from a start 16.5 % low, and the highest start-up peak is ss_cold with
+5.5 MHz, 547 mVpp. The slave's -3 dB point is 1.0 % below to 1.2 % above 5 MHz with Q 0.731 to
+0.741.
 ``signoff/pending`` lists every row that is not met.
 
 Reset held for 100 us (``make long-reset``, tt, 5 MHz, on the circuit before the B pair, the

@@ -99,8 +99,11 @@ extracted unit in master and slave.
    * - R13
      - An 85 us transient of the whole circuit nears the 30 minute limit of one run.
      - Medium
-     - ``minutes = 60`` on the tuner bench; the rate and the CI wall time are recorded.
-     - README, measured rate.
+     - ``minutes = 60`` on the tuner bench. The tuner stops 16 us after ``lock`` rises, the
+       transients keep ngspice's default truncation tolerance beside the lock detector's code
+       models, and the unit is simulated with each device's fingers folded into one.
+     - README, CI wall time 1652 s on a clean clone of 9563adf, tuner runs 6 to 7.5 minutes
+       with eight sharing the cores.
    * - S1
      - A phase detector output offset of 0.3 uA, the size of 3 % mismatch in a 10 uA mirror,
        cancels the 1.3 uA pull-in current at a 1.9 MHz offset; no acquisition run includes
@@ -113,7 +116,7 @@ extracted unit in master and slave.
        sigma, 0.16 uA, stays below the beat note's pull-in current of about 0.3 uA there
        (phase-domain estimate from the loop budget of that corner). ``make mismatch-acquisition``: the three seeds at
        ff_cold with 4.5 MHz lock; at ss_hot with 5.5 MHz one of three locks and two stay 17 to
-       21 % low (*open*, ``mismatch_acquisition``, ``doc/failures/mismatch_acquisition.rst``).
+       21 % low (*open*, ``mismatch_acquisition``, failure note on mismatch acquisition).
    * - S2
      - A host reset held for 100 us lets the oscillator grow from the Q preset while the Q
        integrator is clamped, and releases it overdriven.
@@ -137,7 +140,7 @@ extracted unit in master and slave.
        margin at all (-84 to +25 degrees): a rail-gated filter resistor, a VCO gain twice the
        first circuit's and a slow PD mirror. The resistor now sits under C1 on ``vss``, the PD
        passes 0.4 of its line, the mirror units are 12/4
-       (``doc/failures/loop_filter_rail_gated.rst``).
+       (failure note "Frequency loop without margin: rail-gated filter resistor, slow PD mirror").
      - Wide gear 49 to 56 degrees, narrow 60 to 64 (budget); row ``freq_pp`` at every corner
        and reference (*open* where listed in ``signoff/pending``).
    * - C2
@@ -151,13 +154,13 @@ extracted unit in master and slave.
      - High
      - Detectors and ``tune_qamp`` held in reset, the Q integrator preset by an 80 uA
        follower, the integrator as pfets in accumulation over a resistor on ``vss``
-       (``doc/failures/q_integrator_cold.rst``), and the fast path of D1.
+       (failure note "Amplitude loop margin at ff and -20 C and at ss and -20 C"), and the fast path of D1.
      - Amplitude loop 49 to 61 degrees (budget); ``amplitude`` and ``function`` at every
        corner.
    * - C4
      - The V/I runs out of headroom at ss_hot.
      - High
-     - V/I with a floor and a corner-tracking ceiling (``doc/failures/vi_range.rst``); the
+     - V/I with a floor and a corner-tracking ceiling (failure note "V/I range, floor and ceiling"); the
        tuning-range bench (``make tuning-range``) prints the range and both false-lock margins.
      - ``function`` at ss_hot (met); the ``vc`` margin of 0.15 V is not held at ff_cold and
        tt (*open*, ``vc_margin``).
@@ -173,14 +176,14 @@ extracted unit in master and slave.
        admittances, which predict 0.72.
        The slave's Q pair is stronger at small signal than at the master's amplitude, which
        a linear Q element fixed but at the cost of the amplitude loop at ss
-       (``doc/failures/slave_q_element.rst``); the B pair at 4/3 of A instead of 17/12 takes
-       it up (``doc/failures/slave_b_ratio.rst``).
+       (failure note "Linear Q element and the amplitude loop"); the B pair at 4/3 of A instead of 17/12 takes
+       it up (failure note "Slave cutoff set by the B ratio").
      - ``slave_fc`` and ``slave_q`` (met at the four corners, slave bench, extracted unit);
        ``slave_fc_sigma`` (*open*).
    * - C6
      - The unit itself runs out of gm at ss_hot.
      - High
-     - Pairs, tails and loads scaled by 1.3 (``doc/failures/unit_gm_ss_hot.rst``).
+     - Pairs, tails and loads scaled by 1.3 (failure note "Unit out of gm at ss and 100 C").
      - Tuning-range bench at ss_hot; ``function`` at ss_hot.
    * - C7
      - The loops' MOS resistors are gated from the supply with their channels near mid-supply.
@@ -205,7 +208,7 @@ extracted unit in master and slave.
        dummy detector as ``m2`` does, and both slave nodes dummies of the reset switches. A
        MIM trim alone on ``m2`` left it 32 fF light at ff_cold and 28 fF heavy at ss, because
        the detector's gates move against the MIM over the corners
-       (``doc/failures/m2_trim_corners.rst``).
+       (failure note "MIM trim on m2 against MOS loads on m1").
      - Rows ``load_m2_m1``, ``load_s1_m1`` and ``load_s2_m2`` from the ``loads`` bench
        (extracted unit) at tt, ss_cold, ss_hot and ff_cold; ``slave_fc``.
    * - D3

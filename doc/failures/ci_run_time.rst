@@ -30,8 +30,18 @@ Fix.
   matches it against the schematic.
 - The tuner stops 16 us after ``lock`` rises, which covers the 10 us span of ``freq_pp`` that
   starts 5 us after the rise, and the slave bench does its AC in the same ngspice run (see the
-  note on the slave's mismatch draws).
+  note on the slave cutoff spread under mismatch).
 
 Result at tt with 5 MHz, one run at a time (``signoff sim``): the tuner run takes 8 minutes in
 place of about 30, with settle 7.15 us, amplitude 333.5 mVpp and ``vc`` 1.0564 V against 7.15
-us, 332.4 mVpp and 1.0564 V before; the slave run takes 4.5 minutes in place of 20.
+us, 332.4 mVpp and 1.0564 V before, and the slave run 4.5 minutes in place of 20.
+
+The first clean-clone CI of the folded extraction failed ``cmfb_phase_margin`` at 0 degrees at
+every corner. Magic had named the unit's internal nets by position, so the ``unit_cmfb``
+bench's hold capacitor on ``cmy`` landed on a new node and the common-mode loop was never
+closed. The layout script now labels every internal net with its schematic name. In that run
+the brotune configuration's ``spec`` group took 1453 s (tuner runs 6 to 7.5 minutes each and slave
+runs about 5 minutes each, eight at a time), against 127 minutes before.
+
+The next clean-clone CI, of 9563adf, ended in ``SIGNOFF OPEN`` with only pending rows failing,
+and ``make test`` took 1652 s.

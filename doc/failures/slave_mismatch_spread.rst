@@ -42,8 +42,11 @@ same chips:
   +13.1 mV (samples 7 and 9), are the slave's two lowest, -11.6 and -13.2 %, and the one at
   -15.1 mV (sample 12) is among the highest, +4.7 %.
 - Samples 1 and 8 locked to ``vtn`` 11 and 3 mV apart in the tuner run and in a rerun of the
-  slave run, whose transients differ only in the added holders. The locked state of those
-  chips is not unique.
+  slave run, whose transients differ only in the added holders. In the clean-clone CI runs of
+  e8681f2 and 9563adf the same two samples read +5.2 and -7.5 %, against -5.9 and +4.6 % in reruns
+  of their ``signoff sim`` decks, and no difference between the two set-ups was traced. The
+  locked state of those chips is not unique. The CI runs repeat exactly: both gave the same 20
+  results, 5.65 % sigma over 19 values.
 
 Diagnosis runs. These add ideal elements to copies of the tuner deck of samples 1, 7 and 9 and
 are not part of the design (tuner at tt, 5 MHz, extracted unit):
@@ -57,6 +60,13 @@ are not part of the design (tuner at tt, 5 MHz, extracted unit):
 - Turning the mismatch off in the units alone, or in the detectors alone (a local
   ``MC_MM_SWITCH=0`` in the subcircuit), moves sample 7's ``vtn`` by +28.6 and +20.2 mV, and the
   two moves do not add, as expected of a state that the start-up picks.
+- Keeping the mismatch of sample 7 in the other blocks and in only one group of the units'
+  devices (the others' draws scaled to nothing through the kit's ``mult``), CI netlist: with
+  none of the units' devices the mean of ``m1`` is 0.06 mV and ``vtn`` 1.1730 V; with the Q
+  pairs and their tails alone 0.17 mV and 1.1731 V; with the input pairs, degeneration and
+  tails alone 10.4 mV and 1.1715 V; with the loads and the common-mode loop alone 3.3 mV and
+  1.1662 V. With all of them the tuner run gave 14.7 mV and 1.1444 V. The Q pairs' own offset
+  does not pick the state, and the groups' effects do not add.
 - A 500 kOhm resistor across ``m1`` and across ``m2``, a differential DC path for the offset,
   leaves the offsets at +14.0, -2.6 and -12.0 mV and ``vtn`` at 1.1599, 1.1505 and 1.1695 V
   (nominal 1.1609 V), so the spread stays. At 150 kOhm the Q range is used up and the
@@ -68,7 +78,8 @@ waveforms differ in their mean (about +-14 mV on 330 mVpp), and whose frequencie
 in the waveform rather than in a DC offset of the outputs. The small-signal slave does not
 share either state, so the master's choice goes straight into the slave's cutoff.
 
-Next step. Find which half-circuit asymmetry selects the state (the Q pairs' threshold offset
-is the first suspect, since their cross-coupling is the unit's only positive feedback), then
-make the unit's large-signal waveform insensitive to it. The row stays in
-``signoff/pending``.
+Next step. The input pairs and their tails set the offset and the loads move the frequency
+most, so the next attempt is to find how an input offset of the units changes the master's
+waveform and frequency at its amplitude (a describing-function bench of one unit with a DC
+input offset), and then to make the unit's large-signal transconductance insensitive to it.
+The row stays in ``signoff/pending``.

@@ -39,21 +39,21 @@ plot).
 
 ## Results
 
-Figures from `signoff run signoff/brotune.toml` in CI on a clean clone of commit d47dbe1
-(`make test`), fixed seeds: the drawn `tune_unit` (Magic layout, capacitance extracted) in
-master and slave, every other cell from its schematic. `signoff/pending` lists every row that
-is not met, with its reason.
+Figures from `signoff run signoff/brotune.toml` in CI on a clean clone of commit 9563adf
+(`make test`), fixed seeds: the drawn `tune_unit` (Magic layout, capacitance extracted, the
+fingers of each device folded into one) in master and slave, every other cell from its
+schematic. `signoff/pending` lists every row that is not met, with its reason.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| settle_5m0 (us, 5 MHz) | at most 40 | 7.2 | 11.6 | 11.6 | 7.7 | met |
-| lock_4m5_5m5 (us, 4.5 / 5.5 MHz) | at most 80 | 9.9 / 10.1 | 13.1 / 14.5 | 10.6 / 26.3 | 9.7 / 6.9 | met |
-| amplitude (mVpp) | 308.75 to 341.25 | 332.4 | 319.7 | 327.3 | 338.0 | met |
-| freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.035 / 0.115 / 0.020 | 0.033 / 0.122 / 0.019 | 0.051 / 0.129 / 0.025 | 0.041 / 0.077 / 0.018 | met |
-| slave_fc (%, size of the error; -3 dB at 4.946 / 5.056 / 5.059 / 4.960 MHz) | at most 3 | 1.08 | 1.13 | 1.19 | 0.80 | met |
-| slave_q | 0.6364 to 0.7778 | 0.731 | 0.742 | 0.734 | 0.739 | met |
-| slave_fc_sigma (%, 20 samples) | at most 1 | 5.89 (20 of 20 samples gave a value) | | | | open |
-| load_m2_m1, load_s1_m1, load_s2_m2 (fF, project rows) | 20, 10, 100 | -1.2, +1.3, +80.9 | +2.7, +4.8, +74.9 | +8.1, +9.4, +77.8 | -10.7, -7.3, +84.0 | met |
+| settle_5m0 (us, 5 MHz) | at most 40 | 7.2 | 11.2 | 14.8 | 7.8 | met |
+| lock_4m5_5m5 (us, 4.5 / 5.5 MHz) | at most 80 | 8.8 / 10.0 | 12.4 / 17.4 | 11.7 / 26.9 | 9.7 / 6.0 | met |
+| amplitude (mVpp) | 308.75 to 341.25 | 333.5 | 318.6 | 327.7 | 339.4 | met |
+| freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.028 / 0.156 / 0.030 | 0.035 / 0.091 / 0.023 | 0.036 / 0.106 / 0.027 | 0.026 / 0.136 / 0.031 | met |
+| slave_fc (%, size of the error; -3 dB at 4.950 / 5.047 / 5.059 / 4.973 MHz) | at most 3 | 0.99 | 0.95 | 1.17 | 0.53 | met |
+| slave_q | 0.6364 to 0.7778 | 0.731 | 0.741 | 0.734 | 0.740 | met |
+| slave_fc_sigma (%, 20 samples) | at most 1 | 5.65 over the 19 samples that gave a value; sample 2's controls never settle | | | | open |
+| load_m2_m1, load_s1_m1, load_s2_m2 (fF, project rows) | 20, 10, 100 | -1.2, +1.3, +81.0 | +2.7, +4.8, +74.9 | +8.1, +9.4, +77.9 | -10.7, -7.3, +84.0 | met |
 | supply_current (mA) | at most 3.5 | 1.191 | | | | met |
 | function_tt | locked | 1 | | | | met |
 | function | locked | 1 | 1 | 1 | 1 | met |
@@ -107,7 +107,8 @@ mismatch seeds at ss_hot with 5.5 MHz and at ff_cold with 4.5 MHz), `make lock-c
 
 ## Run time
 
-In CI on a clean clone of commit d47dbe1 (8 cores) the whole of `make test` took 128
-minutes (`ci wall time: 7689 s`). The twelve tuner runs with the extracted unit take 45 to 50
-minutes each when eight of them share the cores, and the 24 slave runs from reset 10 to 20
-minutes each; this is above the plan's 30 minutes.
+In CI on a clean clone of commit 9563adf (8 cores) the whole of `make test` took 27.5 minutes
+(`ci wall time: 1652 s`), of which the brotune configuration's benches took 1614 s. With eight
+runs sharing the cores, a tuner run takes 6 to 7.5 minutes and a slave run about 5 minutes,
+with the extracted unit. This is near the specification's aim of 30 minutes; the design-failure note on the CI
+time gives the changes that brought it down from 128 minutes.

@@ -104,7 +104,7 @@ is the extraction of the drawn layout with each device's fingers folded into one
 (``make layout``, ``scripts/merge_fingers.py``), and the transients keep ngspice's default
 truncation tolerance beside the lock detector's code models (``xtrtol``).
 
-.. list-table:: ``signoff run signoff/brotune.toml`` in CI on a clean clone of commit 9563adf. Extracted ``tune_unit`` (fingers folded) in master and slave, the other cells from their schematics
+.. list-table:: ``signoff run signoff/brotune.toml`` in CI on a clean clone of commit 53f43b9. Extracted ``tune_unit`` (fingers folded) in master and slave, the other cells from their schematics
    :header-rows: 1
 
    * - Figure

@@ -102,7 +102,7 @@ extracted unit in master and slave.
      - ``minutes = 60`` on the tuner bench. The tuner stops 16 us after ``lock`` rises, the
        transients keep ngspice's default truncation tolerance beside the lock detector's code
        models, and the unit is simulated with each device's fingers folded into one.
-     - README, CI wall time 1652 s on a clean clone of 9563adf, tuner runs 6 to 7.5 minutes
+     - README, CI wall time 1731 s on a clean clone of 53f43b9, tuner runs 6 to 7.5 minutes
        with eight sharing the cores.
    * - S1
      - A phase detector output offset of 0.3 uA, the size of 3 % mismatch in a 10 uA mirror,

@@ -43,5 +43,5 @@ closed. The layout script now labels every internal net with its schematic name.
 the brotune configuration's ``spec`` group took 1453 s (tuner runs 6 to 7.5 minutes each and slave
 runs about 5 minutes each, eight at a time), against 127 minutes before.
 
-The next clean-clone CI, of 9563adf, ended in ``SIGNOFF OPEN`` with only pending rows failing,
-and ``make test`` took 1652 s.
+The next clean-clone CIs, of 9563adf and 53f43b9, ended in ``SIGNOFF OPEN`` with only pending
+rows failing, and ``make test`` took 1652 and 1731 s.

@@ -31,11 +31,12 @@ same chips:
   the fast path pulls ``vqn`` to 0 for about 1 us, the amplitude falls to 230 to 290 mVpp and
   climbs again, every 8 to 10 us from 10 us to the end of the run, and the frequency follows
   by +-1 %. The lock detector's 64 +-1 window accepts it, so ``lock`` rises at 30.5 us.
-- The locked amplitude spreads from 270 to 431 mVpp, the detectors' mismatch of the note on
-  detector mismatch.
+- The locked amplitude spreads from 270 to 431 mVpp, the detectors' mismatch of the pending
+  row ``detector_mismatch``.
 - The locked ``vtn`` spreads from 1.144 to 1.173 V, about 10 mV sigma, or 4 % of frequency,
-  where an AC bench of one unit with each device moved by its own one-sigma threshold offset
-  gives 1.2 % sigma of f_u for the unit's own devices and 1.2 % for the shared bias. The
+  where a one-off AC sweep of one unit on its schematic bias, with each device moved in turn by
+  its own one-sigma threshold offset (not kept in the project), gives 1.2 % sigma of f_u for
+  the unit's own devices and its bias mirror and 1.2 % for the shared bias reference. The
   master's own frequency at a given ``vtn`` therefore moves far more than a unit's
   small-signal gain.
 - The samples whose ``m1`` carries the largest mean offset over the last 5 us, +14.7 and
@@ -43,18 +44,18 @@ same chips:
   -15.1 mV (sample 12) is among the highest, +4.7 %.
 - Samples 1 and 8 locked to ``vtn`` 11 and 3 mV apart in the tuner run and in a rerun of the
   slave run, whose transients differ only in the added holders. In the clean-clone CI runs of
-  e8681f2 and 9563adf the same two samples read +5.2 and -7.5 %, against -5.9 and +4.6 % in reruns
+  e8681f2, 9563adf and 53f43b9 the same two samples read +5.2 and -7.5 %, against -5.9 and +4.6 % in reruns
   of their ``signoff sim`` decks, and no difference between the two set-ups was traced. The
-  locked state of those chips is not unique. The CI runs repeat exactly: both gave the same 20
-  results, 5.65 % sigma over 19 values.
+  locked state of those chips is not unique. The CI runs repeat exactly: all three gave the same
+  20 results, 5.65 % sigma over 19 values.
 
 Diagnosis runs. These add ideal elements to copies of the tuner deck of samples 1, 7 and 9 and
 are not part of the design (tuner at tt, 5 MHz, extracted unit):
 
 - A 1 H inductor across ``m1`` and across ``m2`` carries almost no current within the run, yet
-  the mean offset of ``m1`` changes sign in all three samples (+14.7 to -10.0 mV, -6.7 to
-  +13.4 mV and +13.1 to -11.1 mV), and the locked ``vtn`` follows it (1.1444 to 1.1642 V,
-  1.1657 to 1.1548 V and 1.1489 to 1.1739 V). The offset is therefore a state that the start-up
+  the mean offset of ``m1`` changes sign in all three samples, and the locked ``vtn`` follows
+  it: sample 7 from +14.7 to -10.0 mV and 1.1444 to 1.1642 V, sample 1 from -6.7 to +13.4 mV
+  and 1.1657 to 1.1548 V, sample 9 from +13.1 to -11.1 mV and 1.1489 to 1.1739 V. The offset is therefore a state that the start-up
   picks, not a fixed result of the draws, and the master's frequency at given controls moves
   by about 4 % between the two states.
 - Turning the mismatch off in the units alone, or in the detectors alone (a local
@@ -68,8 +69,8 @@ are not part of the design (tuner at tt, 5 MHz, extracted unit):
   1.1662 V. With all of them the tuner run gave 14.7 mV and 1.1444 V. The Q pairs' own offset
   does not pick the state, and the groups' effects do not add.
 - A 500 kOhm resistor across ``m1`` and across ``m2``, a differential DC path for the offset,
-  leaves the offsets at +14.0, -2.6 and -12.0 mV and ``vtn`` at 1.1599, 1.1505 and 1.1695 V
-  (nominal 1.1609 V), so the spread stays. At 150 kOhm the Q range is used up and the
+  leaves the offsets of samples 7, 1 and 9 at +14.0, -2.6 and -12.0 mV and ``vtn`` at 1.1599,
+  1.1505 and 1.1695 V (nominal 1.1609 V), so the spread stays. At 150 kOhm the Q range is used up and the
   nominal master does not start.
 
 Cause, as far as measured. With mismatch the master oscillates in one of two states whose

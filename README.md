@@ -39,7 +39,7 @@ plot).
 
 ## Results
 
-Figures from `signoff run signoff/brotune.toml` in CI on a clean clone of commit 9563adf
+Figures from `signoff run signoff/brotune.toml` in CI on a clean clone of commit 53f43b9
 (`make test`), fixed seeds: the drawn `tune_unit` (Magic layout, capacitance extracted, the
 fingers of each device folded into one) in master and slave, every other cell from its
 schematic. `signoff/pending` lists every row that is not met, with its reason.
@@ -49,7 +49,7 @@ schematic. `signoff/pending` lists every row that is not met, with its reason.
 | settle_5m0 (us, 5 MHz) | at most 40 | 7.2 | 11.2 | 14.8 | 7.8 | met |
 | lock_4m5_5m5 (us, 4.5 / 5.5 MHz) | at most 80 | 8.8 / 10.0 | 12.4 / 17.4 | 11.7 / 26.9 | 9.7 / 6.0 | met |
 | amplitude (mVpp) | 308.75 to 341.25 | 333.5 | 318.6 | 327.7 | 339.4 | met |
-| freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.028 / 0.156 / 0.030 | 0.035 / 0.091 / 0.023 | 0.036 / 0.106 / 0.027 | 0.026 / 0.136 / 0.031 | met |
+| freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.028 / 0.156 / 0.030 | 0.035 / 0.091 / 0.023 | 0.036 / 0.106 / 0.027 | 0.026 / 0.137 / 0.021 | met |
 | slave_fc (%, size of the error; -3 dB at 4.950 / 5.047 / 5.059 / 4.973 MHz) | at most 3 | 0.99 | 0.95 | 1.17 | 0.53 | met |
 | slave_q | 0.6364 to 0.7778 | 0.731 | 0.741 | 0.734 | 0.740 | met |
 | slave_fc_sigma (%, 20 samples) | at most 1 | 5.65 over the 19 samples that gave a value; sample 2's controls never settle | | | | open |
@@ -107,8 +107,9 @@ mismatch seeds at ss_hot with 5.5 MHz and at ff_cold with 4.5 MHz), `make lock-c
 
 ## Run time
 
-In CI on a clean clone of commit 9563adf (8 cores) the whole of `make test` took 27.5 minutes
-(`ci wall time: 1652 s`), of which the brotune configuration's benches took 1614 s. With eight
-runs sharing the cores, a tuner run takes 6 to 7.5 minutes and a slave run about 5 minutes,
-with the extracted unit. This is near the specification's aim of 30 minutes; the design-failure note on the CI
-time gives the changes that brought it down from 128 minutes.
+In CI on clean clones of commits 9563adf and 53f43b9 (8 cores) the whole of `make test` took
+27.5 and 28.9 minutes (`ci wall time: 1652 s` and `1731 s`), of which the brotune
+configuration's benches took 1614 and 1689 s. With eight runs sharing the cores, a tuner run
+takes 6 to 7.5 minutes and a slave run 5 to 6 minutes, with the extracted unit. This is near
+the specification's aim of 30 minutes; the design-failure note on the CI time gives the
+changes that brought it down from 128 minutes.

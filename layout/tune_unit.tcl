@@ -331,8 +331,9 @@ foreach net [array names trunk_y] {
 }
 
 # ports, in the schematic's order
+set ports {a_p a_n b_p b_n out_p out_n vtn vqn vcm ibias vdd vss}
 set index 0
-foreach net {a_p a_n b_p b_n out_p out_n vtn vqn vcm ibias vdd vss} {
+foreach net $ports {
     incr index
     if {[info exists trunk_x($net)]} {
         set x [lindex $trunk_x($net) 0]
@@ -349,7 +350,7 @@ foreach net {a_p a_n b_p b_n out_p out_n vtn vqn vcm ibias vdd vss} {
 
 # internal nets named as in the schematic, for the benches that probe them
 foreach net [lsort [array names track_at]] {
-    if {$net in {a_p a_n b_p b_n out_p out_n vtn vqn vcm ibias vdd vss}} { continue }
+    if {$net in $ports} { continue }
     lassign $track_at($net) x y
     box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
     label $net c metal2

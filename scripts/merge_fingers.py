@@ -28,6 +28,9 @@ def parse_device(line, number):
             params[key.lower()] = float(value)
         except ValueError:
             raise MergeError(f"line {number}: {key} is not a number in {line.strip()!r}")
+    unknown = sorted(set(params) - {"w", "l", "m", "nf", *AREAS})
+    if unknown:
+        raise MergeError(f"line {number}: {', '.join(unknown)} would be lost in {line.strip()!r}")
     missing = [key for key in ("w", "l") + AREAS if key not in params]
     if missing:
         raise MergeError(f"line {number}: no {', '.join(missing)} in {line.strip()!r}")

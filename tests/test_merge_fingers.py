@@ -80,6 +80,7 @@ def test_device_with_drain_on_source_keeps_its_area():
     (f"X0 d g s b {NFET} ad=1 pd=4 as=1 ps=4 w=2x l=1\n", "w is not a number"),
     (f"X0 d g s b {NFET} ad=1 pd=4 as=1 ps=4 w=2 l=1 M=2\n", "already multiplied"),
     (f"X0 d g s b {NFET} ad=1 pd=4 as=1 ps=4 w 2 l=1\n", "cannot read"),
+    (f"X0 d g s b {NFET} ad=1 pd=4 as=1 ps=4 w=2 l=1 sa=0.3\n", "sa would be lost"),
 ])
 def test_garbled_device_fails(line, message):
     with pytest.raises(merge_fingers.MergeError, match=message):

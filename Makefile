@@ -149,6 +149,32 @@ det-mismatch: build/tune_det.spice build/tune_qamp.spice build/tune_bias.spice b
 	    if (n["mismatch_pct"]) printf "amplitude_sigma_pct = %.4f\n", sigma["mismatch_pct"]/2 }' samples.txt; \
 	test $$failed -eq 0
 
+# output common mode of one tune_unit against vcm, 20 fixed seeds at tt, with the settings that
+# signoff gives ngspice. The next unit's gm moves by about 0.37 % for each mV of it
+UNIT_CM_SEEDS := $(shell seq 1 20)
+
+.PHONY: unit-cm-mc
+unit-cm-mc: build/tune_unit.spice build/tune_bias.spice
+	@mkdir -p build/blocks/unit_cm
+	@rm -f build/blocks/unit_cm/unit_cm_*
+	printf 'set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nset num_threads=1\n' > build/blocks/unit_cm/.spiceinit
+	for seed in $(UNIT_CM_SEEDS); do sed -e "s|sky130.lib.spice tt|sky130.lib.spice tt_mm|" -e "s|^\.temp .*|&\n.options seed=$$seed|" \
+		-e "s|\.\./\.\./build/|$(CURDIR)/build/|" benches/blocks/unit_cm.sp > build/blocks/unit_cm/unit_cm_$$seed.sp; done
+	cd build/blocks/unit_cm && for seed in $(UNIT_CM_SEEDS); do \
+	  PDK_ROOT=$(PDK_ROOT) $(NGSPICE) -b unit_cm_$$seed.sp > unit_cm_$$seed.log 2>&1; echo $$? > unit_cm_$$seed.rc; done
+	@cd build/blocks/unit_cm && for seed in $(UNIT_CM_SEEDS); do \
+	  log=unit_cm_$$seed.log; \
+	  if [ "$$(cat unit_cm_$$seed.rc)" = 0 ] && grep -qE '^cm_offset_mv = ' $$log && ! grep -qE 'failed|^Error' $$log; then \
+	    awk -v seed=$$seed '/^cm_offset_mv = / { printf "seed %d: cm_offset_mv = %.3f\n", seed, $$3 }' $$log; \
+	  else echo "seed $$seed: failed, see build/blocks/unit_cm/$$log"; fi; \
+	done > samples.txt; \
+	cat samples.txt; \
+	failed=$$(grep -c ': failed' samples.txt); \
+	awk -v failed=$$failed '/: cm_offset_mv = / { n++; s += $$5; q += $$5^2 } \
+	  END { if (n > 1) printf "cm_offset_mean = %.3f\ncm_offset_sigma = %.3f\n", s/n, sqrt((q - s*s/n)/(n - 1)); \
+	    printf "samples = %d\nfailed = %d\n", n, failed }' samples.txt; \
+	test $$failed -eq 0
+
 # integrator unit layout from the kit's generators in Magic, its extraction with the fingers
 # of each device folded into one for the transients, and its picture;
 # paths stay relative so that a planted copy of the project builds into its own tree

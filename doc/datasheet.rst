@@ -60,7 +60,11 @@ signal than at the master's amplitude. A weak cross-coupled
 pair on the outputs, whose tail mirrors ``vqn``, supplies the negative conductance that
 cancels the unit's excess phase. Each output carries 2.0 pF of ``cap_mim_m3_1``. The
 common-mode loop senses both outputs against ``vcm`` in two nfet pairs and drives about a
-fifth of the load current.
+fifth of the load current. Each output's common mode is the next unit's input common mode, and
+the degeneration's overdrive follows it, so the next unit's gm falls by about 0.37 % for each
+millivolt that it sits above ``vcm``, as much as it rises for a millivolt of ``vtn``. Every
+nfet mirror of the unit (its bias diode, the tails, the fixed-load bias and the common-mode
+tails) is therefore 2 um long.
 
 The phase detector multiplies ``m1`` by the buffered clock. Its output mirror passes 0.4 of
 the line current in the wide gear and 0.1 in the narrow gear, 1.7 uA/rad and 0.43 uA/rad at tt
@@ -257,6 +261,18 @@ with 20 fixed mismatch seeds, 325 mVpp sine against 230 mVpp square. The detecto
 12.8 % sigma of the signal term (mean 5.0 %), which moves the locked amplitude by 6.4 % sigma
 against the plan's 2 %. Nearly all of it is the squarers' threshold offset acting on a
 quiescent current nine times the signal term. It stands in ``signoff/pending``.
+
+Slave matching
+--------------
+
+The slave follows the master only as far as their units match. The main source of the slave
+cutoff's spread is each unit's output common mode, for the reason given under Operation.
+``make unit-cm-mc`` takes one unit on its own bias at tt with 20 fixed seeds (schematic): its
+output common mode sits 23.2 mV above ``vcm`` on average and spreads by 5.17 mV sigma, against
+8.76 mV with 1 um mirrors. The rest of the spread comes from the fixed-load bias, the tails
+and the bias mirrors of ``tune_bias``. ``slave_fc_sigma`` stands in ``signoff/pending``; the
+failure notes on the slave cutoff spread and on the high-gain common-mode loop give the runs
+and the three attempts.
 
 Mismatch acquisition
 --------------------

@@ -1,21 +1,21 @@
 # device sizes as in xschem/tune_unit.sch (total width and length in um, and fingers)
 array set size {
     pair_a   {15.6  0.5 4}
-    tail_a   {13    1   2}
+    tail_a   {26    2   2}
     degen_a  {3.84  4   1}
     pair_b   {20.8  0.5 4}
-    tail_b   {17.34 1   2}
+    tail_b   {34.68 2   2}
     degen_b  {5.12  4   1}
     q_pair   {1.3   4   1}
     q_tail   {2.6   2   1}
-    bias     {5     1   1}
-    pb_sink  {13    1   2}
+    bias     {10    2   1}
+    pb_sink  {26    2   2}
     pb_diode {26    2   4}
     load     {49.8  2   8}
     cm_load  {52    2   8}
     cm_diode {52    2   8}
     cm_pair  {5.2   1   1}
-    cm_tail  {6.5   1   1}
+    cm_tail  {13    2   2}
 }
 set cap_side 31
 

@@ -17,8 +17,8 @@ C {devices/ipin.sym} -200 -360 0 0 {name=p10 lab=ibias}
 C {devices/iopin.sym} -200 -400 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -200 -440 0 0 {name=p12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -60 0 0 {name=MB0
-L=1
-W=5
+L=2
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 220 -90 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 180 -60 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -60 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {bias diode, 10 uA at the tails' density} 260 -80 0 0 0.25 0.25 {}
+T {bias diode, 10 uA; every nfet mirror of the unit is 2 um long, 4x the area of a 1 um mirror, because their errors set the output common mode} 260 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -60 0 0 {name=MA1
 L=0.5
 W=15.6
@@ -89,8 +89,8 @@ C {devices/lab_pin.sym} 1480 -30 0 1 {name=l15 sig_type=std_logic lab=sa2}
 C {devices/lab_pin.sym} 1480 -60 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {A degeneration, triode, kept at the first cut's size so 5 MHz sits at the same overdrive while the pairs carry 1.3x} 1520 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -260 0 0 {name=TA1
-L=1
-W=13
+L=2
+W=26
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -107,8 +107,8 @@ C {devices/lab_pin.sym} 220 -230 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -260 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {A tail, 26 uA, 2.6x the diode, Vdsat near 0.12 V} 260 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -260 0 0 {name=TA2
-L=1
-W=13
+L=2
+W=26
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -179,8 +179,8 @@ C {devices/lab_pin.sym} 220 -430 0 1 {name=l35 sig_type=std_logic lab=sb2}
 C {devices/lab_pin.sym} 220 -460 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {B degeneration, 4/3 of A} 260 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -460 0 0 {name=TB1
-L=1
-W=17.34
+L=2
+W=34.68
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -197,8 +197,8 @@ C {devices/lab_pin.sym} 640 -430 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 -460 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {B tail, 34.7 uA, 4/3 of A} 680 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -460 0 0 {name=TB2
-L=1
-W=17.34
+L=2
+W=34.68
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -269,8 +269,8 @@ C {devices/lab_pin.sym} 640 -630 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 -660 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {Q tail, 1.3x the vqn diode, scaled with the pairs so vqn keeps its value} 680 -680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -660 0 0 {name=NP
-L=1
-W=13
+L=2
+W=26
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -285,7 +285,7 @@ C {devices/lab_pin.sym} 1060 -690 0 1 {name=l57 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1020 -660 0 0 {name=l58 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1060 -630 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 -660 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {26 uA for the fixed load bias} 1100 -680 0 0 0.25 0.25 {}
+T {26 uA for the fixed load bias; its error alone moved the output common mode by 6.5 mV sigma at 1 um} 1100 -680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 -660 0 0 {name=PB
 L=2
 W=26
@@ -449,9 +449,9 @@ C {devices/lab_pin.sym} 1480 -1030 0 1 {name=l95 sig_type=std_logic lab=sc2}
 C {devices/lab_pin.sym} 1480 -1060 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {CMFB sense, reference side} 1520 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1260 0 0 {name=TC1
-L=1
-W=6.5
-nf=1
+L=2
+W=13
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -467,9 +467,9 @@ C {devices/lab_pin.sym} 220 -1230 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -1260 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {CMFB tail, 13 uA} 260 -1280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -1260 0 0 {name=TC2
-L=1
-W=6.5
-nf=1
+L=2
+W=13
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

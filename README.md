@@ -87,7 +87,7 @@ Block benches outside CI: `make loop-budget` and `make tuning-range` (four corne
 `CORNERS=...` names others, crossings included), `make det-cm`, `make clamp-preset` (four
 corners each), `make pd-harmonics CORNERS=...`, `make comp-delay CORNERS=...` (tt unless named),
 `make pd-offset-mc` (tt unless `PD_MC_LIB`, `PD_MC_TEMP` and `PD_MC_VDD` name another corner),
-`make det-mismatch`, `make mismatch-acquisition` (the tuner from reset with three fixed
+`make det-mismatch`, `make unit-cm-mc` (one unit's output common mode, 20 seeds), `make mismatch-acquisition` (the tuner from reset with three fixed
 mismatch seeds at ss_hot with 5.5 MHz and at ff_cold with 4.5 MHz), `make lock-cosim`, and
 `make long-reset` (the tuner with a 100 us reset).
 `make layout` draws and extracts the unit, `make layout-png` draws its picture.

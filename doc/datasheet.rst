@@ -103,12 +103,12 @@ runs it from reset until ``lock`` rises and the controls agree over three succes
 five-period averages, then, in the same ngspice run, holds ``vc`` and ``qint`` at their
 averages, asserts reset for the operating point and takes the AC of the slave channel with
 its output load. Every device keeps its mismatch draw from lock run to AC, and the held
-``vtn`` and ``vqn`` come within 0.04 mV of their averages at every corner. The simulated unit
+``vtn`` and ``vqn`` come within 0.07 mV of their averages at every corner. The simulated unit
 is the extraction of the drawn layout with each device's fingers folded into one device
 (``make layout``, ``scripts/merge_fingers.py``), and the transients keep ngspice's default
 truncation tolerance beside the lock detector's code models (``xtrtol``).
 
-.. list-table:: ``signoff run signoff/brotune.toml`` in CI on a clean clone of commit 53f43b9. Extracted ``tune_unit`` (fingers folded) in master and slave, the other cells from their schematics
+.. list-table:: ``signoff run signoff/brotune.toml`` in CI on a clean clone of commit c60963b. Extracted ``tune_unit`` (fingers folded) in master and slave, the other cells from their schematics
    :header-rows: 1
 
    * - Figure
@@ -122,70 +122,70 @@ truncation tolerance beside the lock detector's code models (``xtrtol``).
      - yes / yes / yes
      - yes / yes / yes
    * - settle time at 4.5 / 5.0 / 5.5 MHz (us, from power-up)
-     - 8.8 / 7.2 / 10.0
-     - 12.4 / 11.2 / 17.4
-     - 11.7 / 14.8 / 26.9
-     - 9.7 / 7.8 / 6.0
+     - 9.1 / 7.2 / 9.8
+     - 13.3 / 12.3 / 18.9
+     - 11.3 / 10.0 / 45.4
+     - 10.2 / 7.9 / 7.4
    * - lock rising at 4.5 / 5.0 / 5.5 MHz (us)
      - 33.4 / 30.5 / 39.5
      - 47.7 / 43.3 / 39.5
-     - 47.7 / 43.3 / 51.2
+     - 47.7 / 43.3 / 62.8
      - 33.4 / 30.5 / 27.9
    * - frequency peak-to-peak after lock at 4.5 / 5.0 / 5.5 MHz (%)
-     - 0.028 / 0.156 / 0.030
-     - 0.035 / 0.091 / 0.023
-     - 0.036 / 0.106 / 0.027
-     - 0.026 / 0.137 / 0.021
+     - 0.023 / 0.128 / 0.025
+     - 0.031 / 0.117 / 0.023
+     - 0.036 / 0.103 / 0.019
+     - 0.026 / 0.144 / 0.023
    * - amplitude at 5 MHz (mVpp)
-     - 333.5
-     - 318.6
-     - 327.7
-     - 339.4
+     - 333.2
+     - 318.7
+     - 327.4
+     - 338.0
    * - start-up peak at 4.5 / 5.0 / 5.5 MHz (mVpp)
-     - 427 / 461 / 509
-     - 395 / 438 / 547
-     - 491 / 500 / 530
-     - 428 / 382 / 420
+     - 423 / 453 / 507
+     - 425 / 481 / 540
+     - 482 / 498 / 529
+     - 428 / 383 / 426
    * - ``vc`` preset error at release (mV)
      - 0.7
      - -4.3
      - -1.3
      - 1.9
    * - supply current at 5 MHz (mA)
-     - 1.191
-     - 1.143
-     - 1.176
-     - 1.208
+     - 1.152
+     - 1.089
+     - 1.144
+     - 1.165
    * - slave -3 dB frequency, -90 degree frequency (MHz) and Q
-     - 4.950, 4.797, 0.731
-     - 5.047, 4.836, 0.741
-     - 5.059, 4.886, 0.734
-     - 4.973, 4.768, 0.740
+     - 4.958, 4.802, 0.732
+     - 5.082, 4.855, 0.744
+     - 5.060, 4.890, 0.734
+     - 4.981, 4.767, 0.742
    * - slave DC gain
-     - 1.594
-     - 1.462
-     - 1.443
-     - 1.819
+     - 1.595
+     - 1.480
+     - 1.448
+     - 1.814
    * - ``vtn`` ripple at lock, peak-to-peak (mV)
+     - 1.20
      - 0.99
-     - 0.91
-     - 0.51
-     - 1.54
+     - 0.75
+     - 1.58
    * - slave cutoff against ``vtn`` (MHz/V)
-     - 21.4
-     - 24.1
-     - 11.3
-     - 33.6
+     - 21.1
+     - 23.6
+     - 11.1
+     - 33.3
    * - ``vcm`` at lock (V)
      - 1.054
      - 1.065
      - 1.104
      - 1.014
    * - common-mode loop phase margin (deg)
-     - 66.8
-     - 74.1
-     - 72.0
-     - 62.8
+     - 66.9
+     - 73.6
+     - 71.9
+     - 62.9
 
 The lock transient at 5 MHz at the four corners (``make tuner-corners-png`` from the runs of
 the table):
@@ -194,18 +194,20 @@ the table):
 
 Each tuner run ends 16 us after ``lock`` rises, which holds the 10 us span of the frequency's
 peak-to-peak that starts 5 us after the rise. At 5 MHz the frequency is inside 0.5 % within
-15 us at every corner and stays within 0.16 % after ``lock``. The amplitude overshoots to 382
-to 500 mVpp, is pulled back by the fast path and then the PI loop, and settles from above over
-about 20 to 30 us, with no ringing after that. At ss_hot the oscillation grows at about 8 us
-while the frequency is still 5 to 9 % low, the amplitude peaks at 483 mVpp, the fast path
-pulls it down to 114 mVpp for about one microsecond (one cycle at 11.5 us), and it peaks again
-at 500 mVpp before it settles; the frequency is inside 0.5 % from 14.8 us. At ss_cold the
-oscillation starts about 4 us later than at the other corners. ``lock`` rises at the first possible window, 30.5 us at
-5 MHz, except at ss_cold and ss_hot, one window later. The twelve runs at 4.5, 5.0 and 5.5 MHz
-read the same way (frequency and amplitude every 4 or 6 us); the longest pull-in is ss_hot
-with 5.5 MHz, 26.9 us, from a start 16.5 % low, and the highest start-up peak is ss_cold with
-5.5 MHz, 547 mVpp. The slave's -3 dB point is 1.0 % below to 1.2 % above 5 MHz with Q 0.731 to
-0.741.
+12.3 us at every corner and stays within 0.15 % after ``lock``. The amplitude overshoots to 383
+to 498 mVpp, is pulled back by the fast path and then the PI loop, and settles from above over
+about 20 to 30 us, with no ringing after that. At ss_hot the oscillation grows from about 6 us
+while the frequency is still 8 to 9 % low, peaks at 498 mVpp at 9 us and decays without a dip.
+At ss_cold the oscillation starts about 4 us later than at the other corners. ``lock`` rises at
+the first possible window, 30.5 us at 5 MHz, except at ss_cold and ss_hot, one window later.
+The twelve runs at 4.5, 5.0 and 5.5 MHz read the same way (frequency and amplitude every 3 us),
+except ss_hot with 5.5 MHz, the longest pull-in. It starts 18 % low, the fast path pulls the
+amplitude down to 160 mVpp at 12 us, and the frequency creeps from 17 % to 8 % low between 12
+and 42 us before it pulls in at 44 us; it is inside 0.5 % from 45.4 us and ``lock`` rises at
+62.8 us. With 1 um mirrors the same run started 16.5 % low and took 26.9 us, because the
+2 um tails and bias diode lower the unit's f_u at a given ``vc`` by 2 to 4 % (``make
+loop-budget``). The highest start-up peak is ss_cold with 5.5 MHz, 540 mVpp. The slave's -3 dB
+point is 0.8 % below to 1.6 % above 5 MHz with Q 0.732 to 0.744.
 ``signoff/pending`` lists every row that is not met.
 
 Reset held for 100 us (``make long-reset``, tt, 5 MHz, on the circuit before the B pair, the
@@ -244,14 +246,17 @@ schematics):
      - 10
      - +1.3
      - +4.8
-     - +9.4
+     - +9.3
      - -7.3
    * - ``s2`` less ``m2``
      - 100
-     - +80.9
-     - +74.9
-     - +77.8
-     - +84.0
+     - +95.0
+     - +89.3
+     - +93.8
+     - +96.5
+
+``s2`` carries the B inputs of both slave units where ``m2`` carries one A input. With the
+2 um tails ``s2`` less ``m2`` rose from +81.0 to +95.0 fF at tt; the cause was not traced.
 
 Detector mismatch
 -----------------
@@ -270,7 +275,9 @@ cutoff's spread is each unit's output common mode, for the reason given under Op
 ``make unit-cm-mc`` takes one unit on its own bias at tt with 20 fixed seeds (schematic): its
 output common mode sits 23.2 mV above ``vcm`` on average and spreads by 5.17 mV sigma, against
 8.76 mV with 1 um mirrors. The rest of the spread comes from the fixed-load bias, the tails
-and the bias mirrors of ``tune_bias``. ``slave_fc_sigma`` stands in ``signoff/pending``; the
+and the bias mirrors of ``tune_bias``. In CI on a clean clone of c60963b (extracted unit) the
+slave cutoff spreads by 3.15 % sigma over the 18 samples that gave a value, against 5.65 % with
+1 um mirrors. ``slave_fc_sigma`` stands in ``signoff/pending``; the
 failure notes on the slave cutoff spread and on the high-gain common-mode loop give the runs
 and the three attempts.
 
@@ -292,9 +299,9 @@ Loop budgets
 
 Tuning range, frequency loop and amplitude loop from the block benches of
 ``make loop-budget`` (``benches/blocks/budget_*.sp``, schematic cells, ``vc`` at the 5 MHz
-point of each corner; run after the V/I's reference device went to 2.5 times its ``vc``
-device). The plan's bound is in the second column. The PD gain is the average
-over a clock period from transients at two phase offsets; the loop gain multiplies it by the
+point of each corner; run with the unit's 2 um mirrors). The plan's bound is in the second
+column. The PD gain is the average over a clock period from transients at two phase offsets;
+the loop gain multiplies it by the
 filter's impedance, the V/I's AC transfer with the whole ``vtn`` bus loaded, the PD's output
 mirror and the VCO gain of the range sweep.
 
@@ -309,40 +316,40 @@ mirror and the VCO gain of the range sweep.
      - ff_cold
    * - ``fu_vc_min_mhz``
      - 
-     - 2.20582
-     - 1.90668
-     - 1.758
-     - 2.88343
+     - 2.11859
+     - 1.79818
+     - 1.70417
+     - 2.75486
    * - ``fu_vc_max_mhz``
      - 
-     - 10.6836
-     - 8.17161
-     - 6.93884
-     - 14.2964
+     - 10.5363
+     - 8.00406
+     - 6.86149
+     - 14.0693
    * - ``false_low_margin_mhz``
      - > 0
-     - 0.372487
-     - 0.0733467
-     - -0.0753333
-     - 1.0501
+     - 0.285257
+     - -0.0351533
+     - -0.129163
+     - 0.921527
    * - ``false_high_margin_mhz``
      - > 0
-     - 2.8164
-     - 5.32839
-     - 6.56116
-     - -0.7964
+     - 2.9637
+     - 5.49594
+     - 6.63851
+     - -0.5693
    * - ``vc_4m05_v``
      - 
-     - 0.966847
-     - 0.996796
-     - 1.0214
-     - 0.902292
+     - 0.972453
+     - 1.0034
+     - 1.0266
+     - 0.909465
    * - ``vc_6m05_v``
      - 
-     - 1.08375
-     - 1.10137
-     - 1.21369
-     - 0.989134
+     - 1.09033
+     - 1.10978
+     - 1.22194
+     - 0.995039
    * - ``pd_vc_low_v``
      - 
      - 0.125
@@ -381,28 +388,28 @@ mirror and the VCO gain of the range sweep.
      - 1.375
    * - ``fu_usable_low_mhz``
      - 
-     - 3.40547
-     - 2.82343
-     - 2.45831
-     - 4.54593
+     - 3.31152
+     - 2.70294
+     - 2.40243
+     - 4.40592
    * - ``fu_usable_high_mhz``
      - 
-     - 9.6042
-     - 7.59129
-     - 6.7041
-     - 12.8918
+     - 9.47372
+     - 7.4304
+     - 6.63053
+     - 12.6794
    * - ``vc_margin_low_v``
      - >= 0.15
-     - 0.0418469
-     - 0.0717965
-     - 0.146403
-     - -0.0227082
+     - 0.0474528
+     - 0.0784021
+     - 0.151599
+     - -0.0155352
    * - ``vc_margin_high_v``
      - >= 0.15
-     - 0.291253
-     - 0.123631
-     - 0.111311
-     - 0.385866
+     - 0.284672
+     - 0.115217
+     - 0.103056
+     - 0.379961
    * - ``q_null_missing_points``
      - 
      - 0
@@ -411,106 +418,106 @@ mirror and the VCO gain of the range sweep.
      - 0
    * - ``q_lead_vqn0_range_min_deg``
      - > 0
-     - 2.47816
-     - 2.34524
-     - 3.04612
-     - 2.53429
+     - 2.58085
+     - 2.436
+     - 3.11477
+     - 2.65906
    * - ``q_lag_preset_range_min_deg``
      - 
-     - 1.73087
-     - 1.37583
-     - -0.16662
-     - 1.83296
+     - 1.69407
+     - 1.44176
+     - -0.16142
+     - 1.76111
    * - ``q_lag_preset_range_max_deg``
      - 
-     - 2.7522
-     - 2.54068
-     - 1.74474
-     - 2.90747
+     - 2.7137
+     - 2.56008
+     - 1.73014
+     - 2.85689
    * - ``vc_5m0_v``
      - 
-     - 1.02145
-     - 1.04499
-     - 1.10543
-     - 0.946454
+     - 1.02734
+     - 1.05213
+     - 1.11127
+     - 0.952461
    * - ``fu_lock_mhz``
      - 
-     - 4.99916
-     - 5.00042
-     - 5.00173
-     - 4.99974
+     - 5.00218
+     - 5.00125
+     - 5.00052
+     - 5.00175
    * - ``vtn_5m0_v``
      - 
-     - 1.13381
-     - 1.12933
-     - 1.30325
-     - 1.0361
+     - 1.13861
+     - 1.13509
+     - 1.3087
+     - 1.04044
    * - ``vqn_lock_v``
      - 
-     - 0.592447
-     - 0.632473
-     - 0.578292
-     - 0.609807
+     - 0.594431
+     - 0.633635
+     - 0.579398
+     - 0.611881
    * - ``kvco_mhz_per_v``
      - 
-     - 17.2902
-     - 19.3839
-     - 10.7414
-     - 23.6701
+     - 17.171
+     - 19.0794
+     - 10.603
+     - 23.9602
    * - ``q_lead_vqn0_deg``
      - > 0
-     - 3.78949
-     - 3.02733
-     - 3.74192
-     - 4.72085
+     - 3.90541
+     - 3.09291
+     - 3.7913
+     - 4.89029
    * - ``vqn_preset_v``
      - 
-     - 0.627867
-     - 0.666524
-     - 0.607944
-     - 0.629727
+     - 0.629353
+     - 0.668239
+     - 0.608911
+     - 0.631674
    * - ``q_lag_preset_deg``
      - 3 to 5
-     - 2.365
-     - 2.24572
-     - 1.43133
-     - 1.77613
+     - 2.35792
+     - 2.30934
+     - 1.43075
+     - 1.79378
    * - ``vqn_preset_reset_v``
      - 
-     - 0.627867
-     - 0.666524
-     - 0.607944
-     - 0.629727
+     - 0.629353
+     - 0.668239
+     - 0.608911
+     - 0.631674
    * - ``q_lag_preset_reset_deg``
      - 3 to 5
-     - 2.365
-     - 2.24572
-     - 1.43133
-     - 1.77613
+     - 2.35792
+     - 2.30934
+     - 1.43075
+     - 1.79378
    * - ``q_slope_deg_per_v``
      - 
-     - 58.452
-     - 55.703
-     - 44.684
-     - 81.551
+     - 59.486
+     - 56.475
+     - 44.995
+     - 83.227
    * - ``lpf_wide_leak_us``
      - 
-     - 0.068644
-     - 0.0742205
-     - 0.0943156
-     - 0.064004
+     - 0.0689723
+     - 0.0748855
+     - 0.0953337
+     - 0.0642047
    * - ``lpf_wide_c_total_pf``
      - 
-     - 99.0055
-     - 100.028
-     - 98.7672
-     - 98.8706
+     - 99.0697
+     - 100.093
+     - 98.8329
+     - 98.938
    * - ``lpf_wide_c2_pf``
      - 
-     - 2.08912
-     - 2.10852
-     - 2.08543
-     - 2.09055
+     - 2.09008
+     - 2.10988
+     - 2.08642
+     - 2.09158
    * - ``lpf_wide_r_kohm``
      - 
      - 17.4711
@@ -519,28 +526,28 @@ mirror and the VCO gain of the range sweep.
      - 11.3801
    * - ``lpf_wide_zero_khz``
      - 
-     - 93.9947
-     - 88.2573
-     - 55.597
-     - 144.507
+     - 93.9334
+     - 88.2004
+     - 55.5598
+     - 144.408
    * - ``lpf_narrow_leak_us``
      - 
-     - 0.0305719
-     - 0.0325192
-     - 0.043864
-     - 0.026336
+     - 0.0306621
+     - 0.0326829
+     - 0.0441285
+     - 0.0263932
    * - ``lpf_narrow_c_total_pf``
      - 
-     - 98.8722
-     - 99.8757
-     - 98.3917
-     - 98.8141
+     - 98.9362
+     - 99.9398
+     - 98.4568
+     - 98.8814
    * - ``lpf_narrow_c2_pf``
      - 
-     - 2.08204
-     - 2.1006
-     - 2.07926
-     - 2.08275
+     - 2.083
+     - 2.10195
+     - 2.08025
+     - 2.08378
    * - ``lpf_narrow_r_kohm``
      - 
      - 34.9373
@@ -549,118 +556,118 @@ mirror and the VCO gain of the range sweep.
      - 22.7527
    * - ``lpf_narrow_zero_khz``
      - 
-     - 47.0651
-     - 44.1918
-     - 27.8882
-     - 72.3135
+     - 47.0345
+     - 44.1635
+     - 27.8696
+     - 72.264
    * - ``pd_wide_ua_per_rad``
      - 
-     - 1.71573
-     - 1.7983
-     - 1.40779
-     - 1.95891
+     - 1.71547
+     - 1.79811
+     - 1.40775
+     - 1.95882
    * - ``pd_narrow_ua_per_rad``
      - 
-     - 0.428512
-     - 0.447586
-     - 0.351029
-     - 0.490936
+     - 0.428481
+     - 0.447532
+     - 0.350963
+     - 0.490905
    * - ``pd_quadrature_deg``
      - 
-     - 269.256
-     - 268.601
-     - 268.61
-     - 269.552
+     - 269.244
+     - 268.586
+     - 268.59
+     - 269.541
    * - ``pd_offset_mrad``
      - 
-     - -9.66393
-     - -17.2467
-     - -20.339
-     - -3.33892
+     - -9.87904
+     - -17.5164
+     - -20.6847
+     - -3.52229
    * - ``vi_gain``
      - 
-     - 0.812787
-     - 0.805456
-     - 0.932019
-     - 0.715663
+     - 0.816344
+     - 0.80678
+     - 0.932758
+     - 0.729594
    * - ``pll_wide_fc_khz``
      - >= 500
-     - 502.156
-     - 607.194
-     - 417.347
-     - 526.42
+     - 498.947
+     - 598.589
+     - 412.428
+     - 532.363
    * - ``pll_wide_pm_deg``
      - >= 50
-     - 55.9613
-     - 51.7181
-     - 51.0325
-     - 55.5335
+     - 56.1147
+     - 52.1075
+     - 51.2638
+     - 55.6475
    * - ``pll_wide_outer_deg``
      - <= 20
-     - 17.0247
-     - 21.7597
-     - 22.3955
-     - 14.7002
+     - 16.8474
+     - 21.3668
+     - 22.1837
+     - 14.7072
    * - ``pll_narrow_fc_khz``
      - 
-     - 254.554
-     - 309.658
-     - 214.724
-     - 266.418
+     - 252.877
+     - 305.03
+     - 212.062
+     - 269.427
    * - ``pll_narrow_pm_deg``
      - >= 50
-     - 64.2691
-     - 62.1036
-     - 61.5277
-     - 62.9035
+     - 64.3502
+     - 62.3141
+     - 61.667
+     - 63.0213
    * - ``pll_narrow_outer_deg``
      - <= 20
-     - 8.77406
-     - 11.3998
-     - 11.8624
-     - 7.46096
+     - 8.6765
+     - 11.1853
+     - 11.7433
+     - 7.46395
    * - ``det_gain_ua_per_v``
      - 
-     - 2.18028
-     - 4.86655
+     - 2.18031
+     - 4.86658
      - 2.41462
-     - 2.23265
+     - 2.23262
    * - ``amp_balance_mvpp``
      - 
      - 324.651
-     - 322.978
+     - 322.976
      - 323.401
      - 325.784
    * - ``qamp_gain_mohm``
      - 
-     - 7.77057
-     - 6.74117
-     - 7.53369
-     - 6.50197
+     - 7.7851
+     - 6.76223
+     - 7.54553
+     - 6.52382
    * - ``dsigma_dvqn_per_us_v``
      - 
-     - 32.0445
-     - 30.5452
-     - 24.5092
-     - 44.713
+     - 32.6311
+     - 30.9736
+     - 24.6738
+     - 45.6503
    * - ``amp_fc_khz``
      - 
-     - 125.049
-     - 245.64
-     - 163.816
-     - 122.449
+     - 127.31
+     - 249.29
+     - 165.061
+     - 124.793
    * - ``amp_pm_deg``
      - >= 50
-     - 61.2303
-     - 49.0909
-     - 60.4527
-     - 54.5847
+     - 61.4726
+     - 49.0159
+     - 60.3987
+     - 55.0285
    * - ``amp_fc_ratio``
      - >= 3
-     - 2.03563
-     - 1.26062
-     - 1.31076
-     - 2.17574
+     - 1.9863
+     - 1.22359
+     - 1.28475
+     - 2.15898
 
 
 Block benches

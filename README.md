@@ -39,30 +39,30 @@ plot).
 
 ## Results
 
-Figures from `signoff run signoff/brotune.toml` in CI on a clean clone of commit 53f43b9
+Figures from `signoff run signoff/brotune.toml` in CI on a clean clone of commit c60963b
 (`make test`), fixed seeds: the drawn `tune_unit` (Magic layout, capacitance extracted, the
 fingers of each device folded into one) in master and slave, every other cell from its
 schematic. `signoff/pending` lists every row that is not met, with its reason.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| settle_5m0 (us, 5 MHz) | at most 40 | 7.2 | 11.2 | 14.8 | 7.8 | met |
-| lock_4m5_5m5 (us, 4.5 / 5.5 MHz) | at most 80 | 8.8 / 10.0 | 12.4 / 17.4 | 11.7 / 26.9 | 9.7 / 6.0 | met |
-| amplitude (mVpp) | 308.75 to 341.25 | 333.5 | 318.6 | 327.7 | 339.4 | met |
-| freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.028 / 0.156 / 0.030 | 0.035 / 0.091 / 0.023 | 0.036 / 0.106 / 0.027 | 0.026 / 0.137 / 0.021 | met |
-| slave_fc (%, size of the error; -3 dB at 4.950 / 5.047 / 5.059 / 4.973 MHz) | at most 3 | 0.99 | 0.95 | 1.17 | 0.53 | met |
-| slave_q | 0.6364 to 0.7778 | 0.731 | 0.741 | 0.734 | 0.740 | met |
-| slave_fc_sigma (%, 20 samples) | at most 1 | 5.65 over the 19 samples that gave a value; sample 2's controls never settle | | | | open |
-| load_m2_m1, load_s1_m1, load_s2_m2 (fF, project rows) | 20, 10, 100 | -1.2, +1.3, +81.0 | +2.7, +4.8, +74.9 | +8.1, +9.4, +77.9 | -10.7, -7.3, +84.0 | met |
-| supply_current (mA) | at most 3.5 | 1.191 | | | | met |
+| settle_5m0 (us, 5 MHz) | at most 40 | 7.2 | 12.3 | 10.0 | 7.9 | met |
+| lock_4m5_5m5 (us, 4.5 / 5.5 MHz) | at most 80 | 9.1 / 9.8 | 13.3 / 18.9 | 11.3 / 45.4 | 10.2 / 7.4 | met |
+| amplitude (mVpp) | 308.75 to 341.25 | 333.2 | 318.7 | 327.4 | 338.0 | met |
+| freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.023 / 0.128 / 0.025 | 0.031 / 0.117 / 0.023 | 0.036 / 0.103 / 0.019 | 0.026 / 0.144 / 0.023 | met |
+| slave_fc (%, size of the error; -3 dB at 4.958 / 5.082 / 5.060 / 4.981 MHz) | at most 3 | 0.84 | 1.63 | 1.19 | 0.37 | met |
+| slave_q | 0.6364 to 0.7778 | 0.732 | 0.744 | 0.734 | 0.742 | met |
+| slave_fc_sigma (%, 20 samples) | at most 1 | 3.15 over the 18 samples that gave a value (sample 2's controls never settle, sample 4's held operating point stalls) | | | | open |
+| load_m2_m1, load_s1_m1, load_s2_m2 (fF, project rows) | 20, 10, 100 | -1.2, +1.3, +95.0 | +2.7, +4.8, +89.3 | +8.1, +9.3, +93.8 | -10.7, -7.3, +96.5 | met |
+| supply_current (mA) | at most 3.5 | 1.152 | | | | met |
 | function_tt | locked | 1 | | | | met |
 | function | locked | 1 | 1 | 1 | 1 | met |
-| cmfb_phase_margin (deg) | at least 45 | 66.8 | 74.1 | 72.0 | 62.8 | met |
+| cmfb_phase_margin (deg) | at least 45 | 66.9 | 73.6 | 71.9 | 62.9 | met |
 | pll_phase_margin, amp_phase_margin, model_vc, model_hd3 | | model not built | | | | open |
 | logic_bench, logic_reset, flow rows | | not built | | | | open |
 
 The drawn unit has its own configuration, `signoff run signoff/tune_unit.toml`: DRC clean,
-LVS match by netgen, capacitance extracted, 7630.7 um2, its common-mode loop row at tt, ss_hot
+LVS match by netgen, capacitance extracted, 8158.9 um2, its common-mode loop row at tt, ss_hot
 and ff_cold, and the planted missing contact caught by LVS; it ends in SIGNOFF PASS.
 
 The planted fault of `brotune` (common-mode sense inverted in `tune_unit`, schematic and
@@ -107,9 +107,10 @@ mismatch seeds at ss_hot with 5.5 MHz and at ff_cold with 4.5 MHz), `make lock-c
 
 ## Run time
 
-In CI on clean clones of commits 9563adf and 53f43b9 (8 cores) the whole of `make test` took
-27.5 and 28.9 minutes (`ci wall time: 1652 s` and `1731 s`), of which the brotune
-configuration's benches took 1614 and 1689 s. With eight runs sharing the cores, a tuner run
-takes 6 to 7.5 minutes and a slave run 5 to 6 minutes, with the extracted unit. This is near
-the specification's aim of 30 minutes; the design-failure note on the CI time gives the
-changes that brought it down from 128 minutes.
+In CI on a clean clone of commit c60963b (8 cores) the whole of `make test` took 49.6 minutes
+(`ci wall time: 2976 s`), against 23.3 to 28.9 minutes for the three landings before it. Two
+things added to it. Slave sample 4 stalls in its held operating point and runs to the bench's
+30 minute limit, and the cores were shared with a `make loop-budget` run and a stray diagnosis
+run of ngspice for most of the CI. With eight runs sharing the cores, a tuner run takes 6 to
+7.5 minutes and a slave run 5 to 6 minutes, with the extracted unit. The design-failure note on
+the CI time gives the changes that brought it down from 128 minutes.

@@ -108,7 +108,7 @@ is the extraction of the drawn layout with each device's fingers folded into one
 (``make layout``, ``scripts/merge_fingers.py``), and the transients keep ngspice's default
 truncation tolerance beside the lock detector's code models (``xtrtol``).
 
-.. list-table:: ``signoff run signoff/brotune.toml`` in CI on a clean clone of commit c60963b. Extracted ``tune_unit`` (fingers folded) in master and slave, the other cells from their schematics
+.. list-table:: ``signoff run signoff/brotune.toml`` in CI on a clean clone of commit 445bb68. Extracted ``tune_unit`` (fingers folded) in master and slave, the other cells from their schematics
    :header-rows: 1
 
    * - Figure
@@ -135,7 +135,7 @@ truncation tolerance beside the lock detector's code models (``xtrtol``).
      - 0.023 / 0.128 / 0.025
      - 0.031 / 0.117 / 0.023
      - 0.036 / 0.103 / 0.019
-     - 0.026 / 0.144 / 0.023
+     - 0.026 / 0.144 / 0.029
    * - amplitude at 5 MHz (mVpp)
      - 333.2
      - 318.7
@@ -275,8 +275,8 @@ cutoff's spread is each unit's output common mode, for the reason given under Op
 ``make unit-cm-mc`` takes one unit on its own bias at tt with 20 fixed seeds (schematic): its
 output common mode sits 23.2 mV above ``vcm`` on average and spreads by 5.17 mV sigma, against
 8.76 mV with 1 um mirrors. The rest of the spread comes from the fixed-load bias, the tails
-and the bias mirrors of ``tune_bias``. In CI on a clean clone of c60963b (extracted unit) the
-slave cutoff spreads by 3.15 % sigma over the 18 samples that gave a value, against 5.65 % with
+and the bias mirrors of ``tune_bias``. In CI on a clean clone of 445bb68 (extracted unit) the
+slave cutoff spreads by 3.24 % sigma over the 19 samples that gave a value, against 5.65 % with
 1 um mirrors. ``slave_fc_sigma`` stands in ``signoff/pending``; the
 failure notes on the slave cutoff spread and on the high-gain common-mode loop give the runs
 and the three attempts.

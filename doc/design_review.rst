@@ -103,8 +103,9 @@ extracted unit in master and slave.
        transients keep ngspice's default truncation tolerance beside the lock detector's code
        models, and the unit is simulated with each device's fingers folded into one.
      - README, CI wall time 1731 s on a clean clone of 53f43b9, tuner runs 6 to 7.5 minutes
-       with eight sharing the cores; 2976 s on c60963b, where slave sample 4 stalls in its
-       held operating point for the bench's 30 minutes (*open*).
+       with eight sharing the cores; 1586 s on 445bb68, and 2976 s on c60963b, the same
+       circuit, where slave sample 4 stalled in its held operating point for the bench's
+       30 minutes.
    * - S1
      - A phase detector output offset of 0.3 uA, the size of 3 % mismatch in a 10 uA mirror,
        cancels the 1.3 uA pull-in current at a 1.9 MHz offset; no acquisition run includes

@@ -58,9 +58,9 @@ Attempts.
    3.81 % sigma over 19 samples (mean -0.96 %), with the nominal cutoff at -0.51, +2.60, +1.49
    and +0.40 % at tt, ss_cold, ss_hot and ff_cold. Sample 2 still gives no value, because its
    amplitude loop relaxes (pending row ``detector_mismatch``). This version is kept. In CI on
-   a clean clone of c60963b (extracted unit) it reads 3.15 % sigma over 18 samples, -6.2 to
-   +5.4 %, where sample 4 now stalls in the held operating point until the bench's 30 minutes
-   run out. A seed's sample differs between the extracted and the schematic runs (sample 7 reads
+   a clean clone of 445bb68 (extracted unit) it reads 3.24 % sigma over 19 samples, -6.2 to
+   +5.4 %. In CI on a clean clone of c60963b, the same circuit, sample 4 stalled in the held
+   operating point until the bench's 30 minutes ran out, and the other 18 gave 3.15 %. A seed's sample differs between the extracted and the schematic runs (sample 7 reads
    -4.79 % against +5.61 %), so only the spreads compare.
 
 Result. The row stays in ``signoff/pending`` after three recorded attempts, with the best figure

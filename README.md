@@ -39,7 +39,7 @@ plot).
 
 ## Results
 
-Figures from `signoff run signoff/brotune.toml` in CI on a clean clone of commit c60963b
+Figures from `signoff run signoff/brotune.toml` in CI on a clean clone of commit 445bb68
 (`make test`), fixed seeds: the drawn `tune_unit` (Magic layout, capacitance extracted, the
 fingers of each device folded into one) in master and slave, every other cell from its
 schematic. `signoff/pending` lists every row that is not met, with its reason.
@@ -49,10 +49,10 @@ schematic. `signoff/pending` lists every row that is not met, with its reason.
 | settle_5m0 (us, 5 MHz) | at most 40 | 7.2 | 12.3 | 10.0 | 7.9 | met |
 | lock_4m5_5m5 (us, 4.5 / 5.5 MHz) | at most 80 | 9.1 / 9.8 | 13.3 / 18.9 | 11.3 / 45.4 | 10.2 / 7.4 | met |
 | amplitude (mVpp) | 308.75 to 341.25 | 333.2 | 318.7 | 327.4 | 338.0 | met |
-| freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.023 / 0.128 / 0.025 | 0.031 / 0.117 / 0.023 | 0.036 / 0.103 / 0.019 | 0.026 / 0.144 / 0.023 | met |
+| freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.023 / 0.128 / 0.025 | 0.031 / 0.117 / 0.023 | 0.036 / 0.103 / 0.019 | 0.026 / 0.144 / 0.029 | met |
 | slave_fc (%, size of the error; -3 dB at 4.958 / 5.082 / 5.060 / 4.981 MHz) | at most 3 | 0.84 | 1.63 | 1.19 | 0.37 | met |
 | slave_q | 0.6364 to 0.7778 | 0.732 | 0.744 | 0.734 | 0.742 | met |
-| slave_fc_sigma (%, 20 samples) | at most 1 | 3.15 over the 18 samples that gave a value (sample 2's controls never settle, sample 4's held operating point stalls) | | | | open |
+| slave_fc_sigma (%, 20 samples) | at most 1 | 3.24 over the 19 samples that gave a value; sample 2's controls never settle | | | | open |
 | load_m2_m1, load_s1_m1, load_s2_m2 (fF, project rows) | 20, 10, 100 | -1.2, +1.3, +95.0 | +2.7, +4.8, +89.3 | +8.1, +9.3, +93.8 | -10.7, -7.3, +96.5 | met |
 | supply_current (mA) | at most 3.5 | 1.152 | | | | met |
 | function_tt | locked | 1 | | | | met |
@@ -107,10 +107,12 @@ mismatch seeds at ss_hot with 5.5 MHz and at ff_cold with 4.5 MHz), `make lock-c
 
 ## Run time
 
-In CI on a clean clone of commit c60963b (8 cores) the whole of `make test` took 49.6 minutes
-(`ci wall time: 2976 s`), against 23.3 to 28.9 minutes for the three landings before it. Two
-things added to it. Slave sample 4 stalls in its held operating point and runs to the bench's
-30 minute limit, and the cores were shared with a `make loop-budget` run and a stray diagnosis
-run of ngspice for most of the CI. With eight runs sharing the cores, a tuner run takes 6 to
+In CI on a clean clone of commit 445bb68 (8 cores) the whole of `make test` took 26.4 minutes
+(`ci wall time: 1586 s`). The same circuit took 49.6 minutes on a clean clone of c60963b
+(`2976 s`), because slave sample 4 stalled in its held operating point until the bench's
+30 minute limit, and the cores were shared with a `make loop-budget` run. Magic writes the
+extraction's capacitor lines in a different order on every run, so the two clones simulated
+netlists that differ in that order, which is the likely reason why the stall came in one run
+and not the other. With eight runs sharing the cores, a tuner run takes 6 to
 7.5 minutes and a slave run 5 to 6 minutes, with the extracted unit. The design-failure note on
 the CI time gives the changes that brought it down from 128 minutes.

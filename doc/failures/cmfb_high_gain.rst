@@ -28,7 +28,7 @@ Results, second version.
   ff_cold, against 3 % for ``slave_fc``. At ss_cold ``lock`` did not rise within 100 us.
 - Tuner at tt with 5 MHz (``signoff sim signoff/brotune.toml tuner --corner tt``, extracted):
   settle 9.55 us against 7.15, ``lock`` at 43.3 us against 30.5 (the first window refused),
-  and ``freq_pp`` 0.176 % against 0.128 %.
+  and ``freq_pp`` 0.176 % against 0.156 % (CI of 53f43b9).
 
 Cause.
 
@@ -40,10 +40,10 @@ Cause.
   for about 1 us, so the oscillator starts 2 us late. A lead network that slews fast enough
   needs more sense current, and the same zero then needs a proportionally larger capacitor as
   long as the sense pairs stay in weak inversion.
-- Nominal cutoff. With a single-stage loop the master's outputs sit about 3 mV higher at
-  325 mVpp than the slave's at small signal (25.4 mV above ``vcm`` in the tuner at tt against
-  22.4 mV in a DC bench of the schematic), which lowers the master's gm by about 1 % and lifts
-  the slave's cutoff by as much. The high-gain loop holds both at ``vcm`` and so removes that
+- Nominal cutoff. With a single-stage loop the master's outputs sit about 2.6 mV higher at
+  325 mVpp than the slave's at small signal (25.4 mV above ``vcm`` in the tuner at tt without
+  mismatch, against 22.8 mV in a DC bench of the same extracted unit), which lowers the
+  master's gm by about 1 % and lifts the slave's cutoff by as much. The high-gain loop holds both at ``vcm`` and so removes that
   share, and what remains is a large-signal error of the master that is largest at ff_cold.
   Its cause was not traced.
 

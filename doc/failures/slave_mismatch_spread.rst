@@ -31,7 +31,7 @@ and ``tune_qamp``. The units and the bias currents that feed them carry it all.
 
 Cause. A unit's gm depends on the common mode at its inputs, which is the output common mode of
 the unit before it. The degeneration device's overdrive is ``vtn`` less its source voltage, and
-the sources follow the inputs. On the unit's schematic at tt (one-off AC bench, not kept), a
+the sources follow the inputs. On the extracted unit at tt (one-off AC bench, not kept), a
 10 mV rise of the input common mode lowers f_u by 3.75 %, and a 10 mV rise of ``vtn`` raises it
 by 3.6 %. Each unit's output common mode sits 23.6 mV above ``vcm`` on average and spreads by
 8.76 mV sigma (``make unit-cm-mc``, 20 seeds, schematic of the earlier sizes), so the next

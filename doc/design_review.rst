@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic on
 keeps each finding that held, with its failing case, its severity, the fix taken into the plan
 and what now covers it. A later review of the plan added rows S1 to S3. A second round, read from the first
 circuit's waveforms (C1 to C7, measured) and worked from the revised plan (D1 to D5,
-arithmetic), added the last twelve rows. Rows marked *open* are not yet covered by a passing
+arithmetic), added twelve rows. A third round, measured on the drawn-unit circuit over the
+whole range of the specification and under mismatch, added E1 to E6, and the review of the
+plan that answers them added F1 to F6. Rows marked *open* are not yet covered by a passing
 run and stand in ``signoff/pending``. Block budgets are from ``make loop-budget`` on the
 schematic cells; tuner and slave figures are from ``signoff run signoff/brotune.toml`` with the
 extracted unit in master and slave.
@@ -231,3 +233,87 @@ extracted unit in master and slave.
      - ``make tuning-range``: both margins positive at tt; at ss_hot the floor is 0.08 MHz
        below the low false-lock point and at ff_cold the ceiling 0.8 MHz above the high one
        (*open*, ``false_lock_margin``).
+   * - E1
+     - At ss, 100 C and 1.98 V, inside the specification's range but outside the first four
+       corners, the master leaves the preset 26 % below 5 MHz and 32 % below 5.5 MHz, beyond
+       the beat note's pull-in, which is slow besides (about 0.3 % per us).
+     - High
+     - The corner ``ss_hot_hi`` joins the corners that every row is held at. Acquisition
+       aided by steering from the lock detector's count, and the block that carries the
+       preset's supply sensitivity found (*open*).
+     - Tuner at ``ss_hot_hi``: 5 MHz settles at 56.4 us against 40 and ``lock`` rises at
+       81.7 us, 5.5 MHz ends at 3.45 MHz without lock (rows ``settle_5m0``,
+       ``lock_4m5_5m5``, ``freq_pp``, *open*).
+   * - E2
+     - At the same corner the locked amplitude is 354 to 357 mVpp at every reference, flat
+       after lock, against 327 mVpp at 1.60 V, so the amplitude loop's target follows the
+       supply.
+     - High
+     - The term of the detector comparison that follows the supply is to be found and held
+       inside the amplitude budget (*open*). The block benches' balance reads 325.0 mVpp at
+       ``ss_hot_hi`` (``make loop-budget``), so the term is not one they hold.
+     - Row ``amplitude`` at ``ss_hot_hi`` (357.2 mVpp, *open*).
+   * - E3
+     - The unit's f_u falls 0.375 % per mV of its input common mode and each unit's output
+       common mode spreads by 5.17 mV sigma, so the slave's f0 and Q both spread.
+     - High
+     - A gm control referenced to each pair's own source common mode (*open*).
+     - ``slave_fc_sigma``: 3.24 % over 19 of 20 samples (*open*); ``make unit-cm-mc``.
+   * - E4
+     - The two detectors differ by about 11 % sigma of their signal term, and one tuner
+       sample's amplitude lies above the fast path's trip, so its amplitude loop relaxes and
+       its slave sample gives no value.
+     - High
+     - The detectors exchange their inputs and outputs on a clock from the logic (*open*).
+     - ``make det-mismatch`` (10.6 % sample sigma); ``slave_fc_sigma`` sample 2 (*open*).
+   * - E5
+     - With mismatch, two of three seeds at ss_hot with 5.5 MHz stay 17 to 21 % low.
+     - High
+     - Same as E1 (*open*).
+     - ``make mismatch-acquisition`` (*open*, ``mismatch_acquisition``).
+   * - E6
+     - Magic numbered the extracted capacitors in a different order on every run, so two
+       clones simulated different netlists, and one slave sample's held operating point
+       could stall until the bench's 30 minutes ran out.
+     - Medium
+     - ``scripts/merge_fingers.py`` writes the capacitors sorted by their nodes and numbers
+       them again. The held operating point runs Newton, ngspice's dynamic gmin stepping and
+       then a ladder of twenty source steps in place of the adaptive source stepping, whose
+       step can shrink without end, so a sample that cannot converge fails with ngspice's
+       error.
+     - ``make layout-repeat`` in CI (two builds compared byte for byte); the slave bench
+       with 20 samples at tt, every held operating point found by dynamic gmin stepping.
+   * - F1
+     - A steering rule on the count alone reads the silent start as a slow master, and a
+       stopped ``clk_ref`` would hold a request on.
+     - High
+     - Steering only on windows that begin after ``vco_clk`` has run, never on the first
+       window or a count below 30 % of nominal, and a reference window timed out from
+       ``vco_clk`` (*open*, with the steering).
+     - Not built yet.
+   * - F2
+     - Behind the detectors' exchange the fast path would see their difference alternate and
+       trip in every exchange period.
+     - High
+     - A sensor of its own for the fast path (*open*, with the exchange).
+     - Not built yet.
+   * - F3
+     - A 60 us acquisition misses the lock grid, and ``lock`` then rises after the run.
+     - Medium
+     - Settled by 47 us at 4.5 MHz and 39 us at 5.5 MHz, both runs 100 us long (*open*).
+     - Not built yet.
+   * - F4
+     - A fixed steering step cannot meet the time budget over the 1.8 spread of the loop gain.
+     - High
+     - A charge proportional to the count error, sized with the model (*open*).
+     - Not built yet.
+   * - F5
+     - The slave's random budget was summed wrongly.
+     - Medium
+     - Unit budgets of 0.45 % for f_u, 0.3 % for G_A/G_B and 0.1 degree of phase (*open*).
+     - Not built yet.
+   * - F6
+     - CI time with the fifth corner was counted at the old rate.
+     - Low
+     - The CI time is measured again with the fifth corner and the model bench in.
+     - README, run time.

@@ -7,11 +7,12 @@ module lock_detect (
     output logic lock
 );
 
-    // the count wraps at 128, so only a vco above three times the reference aliases into the window
-    localparam int COUNT_BITS = 7;
+    // the count wraps at 256, so only a vco near five times the reference aliases into the window;
+    // a wrap at 128 would let a vco at three times the reference (191 to 193 counts) pass as 63 to 65
+    localparam int COUNT_BITS = 8;
     localparam int WINDOW_BITS = 6;
-    localparam logic [COUNT_BITS-1:0] COUNT_LOW = 7'd63;
-    localparam logic [COUNT_BITS-1:0] COUNT_HIGH = 7'd65;
+    localparam logic [COUNT_BITS-1:0] COUNT_LOW = 8'd63;
+    localparam logic [COUNT_BITS-1:0] COUNT_HIGH = 8'd65;
 
     // the first window after reset is 8 cycles long, so it only sets the starting count (its own count is refused)
     localparam logic [WINDOW_BITS-1:0] WINDOW_START = 6'd56;

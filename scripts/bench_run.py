@@ -12,6 +12,11 @@ import measure
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)")
 
+# an operating point that moves on from one stepping method to the next is not a failure;
+# its last one fails with an Error line or an aborted run
+STEP_NOTE = re.compile(r"^\s*(warning:\s*)?(spice3 gmin|true gmin|dynamic gmin|source) stepping failed\s*$",
+                       re.IGNORECASE)
+
 
 class BenchError(Exception):
     pass
@@ -43,7 +48,8 @@ def run_deck(deck):
     if result.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
     errors = [line for line in text.splitlines()
-              if line.startswith("Error") or "failed" in line or "aborted" in line or "Timestep too small" in line]
+              if line.startswith("Error") or ("failed" in line and not STEP_NOTE.search(line))
+              or "aborted" in line or "Timestep too small" in line]
     if errors:
         raise BenchError(f"{deck.name}: {errors[0].strip()}")
 

@@ -565,9 +565,15 @@ def budget(header, netlist, vdd, work, everything=True):
 
 # table of corners
 
+def run_log(path):
+    """A run folder's command log, or the file itself."""
+    path = Path(path)
+    return path / "command.log" if path.is_dir() else path
+
+
 def read_figures(path):
     figures = {}
-    for line in Path(path).read_text().splitlines():
+    for line in run_log(path).read_text().splitlines():
         match = re.match(r"^([a-z0-9_]+) = (\S+)$", line)
         if match:
             figures[match.group(1)] = match.group(2)
@@ -575,7 +581,15 @@ def read_figures(path):
 
 
 def table(paths):
-    corners = [(Path(path).stem, read_figures(path)) for path in paths]
+    """Figures of run folders (named by their corner) or of figure files, side by side."""
+    corners = []
+    for path in paths:
+        try:
+            figures = read_figures(path)
+        except OSError as error:
+            print(f"loop_budget: cannot read {run_log(path)}: {error.strerror}", file=sys.stderr)
+            return 1
+        corners.append((Path(path).name if Path(path).is_dir() else Path(path).stem, figures))
     names = []
     for _, figures in corners:
         names += [name for name in figures if name not in names]
@@ -588,29 +602,45 @@ def table(paths):
     return 0
 
 
+def environment():
+    """Header, netlist, supply and run folder from signoff's environment."""
+    values = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            raise BudgetError(f"{name} is not set; the script runs as a command bench of signoff")
+        values[name] = os.environ[name]
+    header, netlist = Path(values["SIGNOFF_HEADER"]).resolve(), Path(values["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BudgetError(f"no file {path}")
+    try:
+        vdd = float(values["SIGNOFF_VDD"])
+    except ValueError:
+        vdd = math.nan
+    if not 0 < vdd < 5:
+        raise BudgetError(f"SIGNOFF_VDD is {values['SIGNOFF_VDD']!r}, not a supply in volts")
+    work = Path(values["SIGNOFF_DIR"]).resolve()
+    if not work.is_dir():
+        raise BudgetError(f"no run folder {work}")
+    return header, netlist, vdd, work
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--header", help="corner header: models, temperature, vdd")
-    parser.add_argument("--netlist", help="the leaf cells")
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--work", help="folder for the decks, logs and data")
     parser.add_argument("--part", choices=("range", "all"), default="all",
                         help="range: the tuning range and Q budget alone, without the loop benches")
-    parser.add_argument("--table", nargs="+", metavar="FILE", help="print the figures of corner files side by side")
+    parser.add_argument("--table", nargs="+", metavar="RUN",
+                        help="print the figures of run folders (or figure files) side by side")
     args = parser.parse_args(argv)
     if args.table:
         return table(args.table)
-    if not (args.header and args.netlist and args.vdd and args.work):
-        parser.error("--header, --netlist, --vdd and --work are needed")
 
-    header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            print(f"loop_budget: no file {path}", file=sys.stderr)
-            return 2
-    work = Path(args.work)
-    work.mkdir(parents=True, exist_ok=True)
-    out = budget(header, netlist, args.vdd, work.resolve(), args.part == "all")
+    try:
+        header, netlist, vdd, work = environment()
+    except BudgetError as error:
+        print(f"loop_budget: {error}", file=sys.stderr)
+        return 2
+    out = budget(header, netlist, vdd, work, args.part == "all")
     for problem in out.problems:
         print(f"loop_budget: {problem}", file=sys.stderr)
     return 1 if out.problems else 0

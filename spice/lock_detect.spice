@@ -1,7 +1,6 @@
 * lock detector, rtl/lock_detect.sv run by icarus as xspice d_cosim
-* $ROOT stands for the project root. For a run by hand, compile the image (make cosim) and
-* substitute the root in a copy, as make lock-cosim does:
-*   sed 's|\$ROOT|'"$PWD"'|g' spice/lock_detect.spice > build/cosim/lock_detect.spice
+* $ROOT stands for the project root, which signoff and the slave bench fill in; the image
+* comes from make cosim.
 * {vdd} comes from the deck's .param vdd.
 
 .subckt lock_detect clk_ref vco_clk rst_n lock vdd vss

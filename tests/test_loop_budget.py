@@ -127,18 +127,51 @@ def test_missing_and_garbled_data_fail(tmp_path):
         loop_budget.rows("no figures here\n", "budget_pd", 5, "pd")
 
 
+def signoff_environment(monkeypatch, folder, vdd="1.8"):
+    folder.mkdir()
+    (folder / "header.spice").write_text("* corner\n")
+    (folder / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+
+
 def test_failed_simulation_exits_nonzero(tmp_path, monkeypatch, capsys):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* corner\n")
-    netlist.write_text("* cells\n")
+    signoff_environment(monkeypatch, tmp_path / "run")
     monkeypatch.setenv("NGSPICE", "false")
-    code = loop_budget.main(["--header", str(header), "--netlist", str(netlist), "--vdd", "1.8",
-                             "--work", str(tmp_path / "run")])
+    code = loop_budget.main([])
     out, err = capsys.readouterr()
     assert code != 0
     assert out == ""
     assert "ngspice failed" in err
+    assert (tmp_path / "run" / "sweep_0.sp").is_file()
 
-    assert loop_budget.main(["--header", str(tmp_path / "absent.spice"), "--netlist", str(netlist),
-                             "--vdd", "1.8", "--work", str(tmp_path / "run")]) != 0
+
+def test_missing_or_garbled_environment_fails(tmp_path, monkeypatch, capsys):
+    signoff_environment(monkeypatch, tmp_path / "run", vdd="1.8V")
+    monkeypatch.setenv("NGSPICE", "true")
+    assert loop_budget.main([]) != 0
+    assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
+    assert loop_budget.main([]) != 0
+    assert "absent.spice" in capsys.readouterr().err
+
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert loop_budget.main([]) != 0
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+    assert not list((tmp_path / "run").glob("*.log"))
+
+
+def test_table_of_run_folders(tmp_path, capsys):
+    for corner, margin in (("tt", "0.0474528"), ("ff_cold", "-0.0155352")):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "command.log").write_text(f"vc_margin_low_v = {margin}\nloop_budget: note\n")
+    assert loop_budget.main(["--table", str(tmp_path / "tt"), str(tmp_path / "ff_cold")]) == 0
+    head, row = capsys.readouterr().out.splitlines()
+    assert head.split() == ["figure", "plan", "tt", "ff_cold"]
+    assert row.split() == ["vc_margin_low_v", ">=", "0.15", "0.0474528", "-0.0155352"]
+
+    assert loop_budget.main(["--table", str(tmp_path / "tt"), str(tmp_path / "ss_hot")]) != 0

@@ -75,6 +75,22 @@ def test_device_with_drain_on_source_keeps_its_area():
     assert float(params["pd"]) + float(params["ps"]) == 24
 
 
+def test_capacitors_come_in_one_order_whatever_magic_wrote():
+    capacitors = ["C0 out s 0.5f\n", "C1 vss a 2f $ **FLOATING\n", "C2 b out 0.25f\n"]
+    text = "X9 out vss sky130_fd_pr__cap_mim_m3_1 l=31 w=31\n"
+    first, _, _ = merge_fingers.merge([text] + capacitors + [".ends\n"])
+    second, _, _ = merge_fingers.merge([text] + capacitors[::-1] + [".ends\n"])
+
+    assert first == second
+    assert first[1:4] == ["C0 a vss 2f $ **FLOATING\n", "C1 b out 0.25f\n", "C2 out s 0.5f\n"]
+    assert first[-1] == ".ends\n"
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(merge_fingers.MergeError, match="cannot read the capacitor"):
+        merge_fingers.merge(["C0 out s\n"])
+
+
 @pytest.mark.parametrize("line, message", [
     (f"X0 d g s b {NFET} ad=1 pd=4 as=1 ps=4 w=2\n", "no l"),
     (f"X0 d g s b {NFET} ad=1 pd=4 as=1 ps=4 w=2x l=1\n", "w is not a number"),

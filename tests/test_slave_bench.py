@@ -175,6 +175,26 @@ def test_ngspice_error_fails(bench, capsys, extra):
     assert "slave.sp" in err
 
 
+def test_operating_point_that_steps_on_is_read(bench, capsys):
+    bench.set_log(LOCKED, "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                          "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+                          "Source stepping completed\n")
+    code, figures, err = run(capsys)
+
+    assert code == 0 and figures["q"] > 0
+
+
+@pytest.mark.parametrize("extra", ["Warning: source stepping failed\nError: Transient op failed, timestep too small\n",
+                                   "Warning: source stepping failed\nop simulation(s) aborted\n",
+                                   "Warning: source stepping failed\nError: measure vtn_op failed\n"])
+def test_operating_point_that_fails_at_its_end_fails(bench, capsys, extra):
+    bench.set_log(LOCKED, extra)
+    code, figures, err = run(capsys)
+
+    assert code != 0 and not figures
+    assert "slave.sp" in err
+
+
 def test_ngspice_exit_code_fails(bench, capsys, monkeypatch):
     monkeypatch.setenv("FAKE_EXIT", "1")
     code, figures, err = run(capsys)

@@ -1,11 +1,5 @@
 reset clamp, preset of the loop filter and the Q integrator from a discharged start
 
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-
-.include ../../build/tune_clamp.spice
-
 .param vc_mid=0.9
 .param vq_pre=1.1
 .param trelease=3u

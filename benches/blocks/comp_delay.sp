@@ -1,9 +1,5 @@
 tune_comp trip points, delay and toggling from 4 to 7 MHz
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
 .param vcm=0.85 amp=0.325 fin=5e6 ramp=1
-.include ../../build/tune_comp.spice
 
 * supply and host bias
 vsupply vdd 0 {vdd}

@@ -1,11 +1,5 @@
 square-law detector, input common mode and square-law departure
 
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-
-.include ../../build/tune_det.spice
-
 .param fosc=5e6
 .param fref=5e6
 .param aosc=81.25m

@@ -1,12 +1,4 @@
 tune_det pair as in the amplitude loop, quiescent and signal currents of each detector
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-
-.include ../../build/tune_det.spice
-.include ../../build/tune_qamp.spice
-.include ../../build/tune_bias.spice
-.include ../../build/tune_vi.spice
 
 .param fosc=5e6
 .param aosc=81.25m
@@ -75,6 +67,7 @@ let offset_pct = 100 * (osc_quiet - ref_quiet) / signal_osc
 let gain_mismatch_pct = 100 * (signal_osc - signal_ref) / signal_osc
 let mismatch_pct = 100 * (osc_signal - ref_signal) / signal_osc
 let settle_pct = 100 * ((osc_signal - ref_signal) - (osc_early - ref_early)) / signal_osc
+let amplitude_shift_pct = mismatch_pct / 2
 
 print quiet_ua
 print signal_ua
@@ -83,6 +76,7 @@ print offset_pct
 print gain_mismatch_pct
 print settle_pct
 print mismatch_pct
+print amplitude_shift_pct
 .endc
 
 .end

@@ -1,9 +1,7 @@
 lock detector in d_cosim, lock at 5.02 MHz and loss of the vco
 
-* $ROOT is replaced by the project root in the copy that make lock-cosim runs
 .include $ROOT/spice/lock_detect.spice
 
-.param vdd=1.8
 .param fref=5.0e6
 .param fvco=5.02e6
 .param vco_pulses=200

@@ -1,10 +1,5 @@
 tune_pd conversion at the clock's odd harmonics, at 7/5 of the clock, in both gears
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
 .param fclk=5e6 amp=0.325 vcm=0.85 mult=1 phase=0 narrow=0
-.include ../../build/tune_pd.spice
-.include ../../build/tune_clkbuf.spice
 
 * supply and host bias
 vsupply vdd 0 {vdd}

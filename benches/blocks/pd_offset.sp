@@ -1,9 +1,5 @@
 tune_pd static output offset at quadrature, both gears, over the vc range
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
 .param vcm=0.9 narrow=0 clock=1
-.include ../../build/tune_pd.spice
 
 * supply and host bias
 vsupply vdd 0 {vdd}

@@ -1,10 +1,4 @@
 tune_unit output common mode against vcm at balance, one unit on its own bias
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-
-.include ../../build/tune_unit.spice
-.include ../../build/tune_bias.spice
 
 * supply and host bias
 vsupply vdd 0 {vdd}

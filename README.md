@@ -74,7 +74,8 @@ at every corner) are in `doc/datasheet.rst`, from `make loop-budget`.
 
 Two commands do all set-up on a fresh machine of this kind (the EDA tools, the sky130 kit and
 `signoff` come with it; `scripts/setup.sh` stops with their names where one is missing, and
-installs the Python packages):
+installs the Python packages into a virtual environment, `build/venv`, from which every script
+runs):
 
     make tuner-tt    # the whole tuner at tt from power-up, its figures and doc/tuner_tt.png
     make test        # build, measurement tests, then signoff run on each configuration
@@ -83,14 +84,23 @@ installs the Python packages):
 `SIGNOFF PASS` means signed off. `make test` ends in `SIGNOFF OPEN` while rows stand in
 `signoff/pending`.
 
-Block benches outside CI: `make loop-budget` and `make tuning-range` (four corners unless
-`CORNERS=...` names others, crossings included), `make det-cm`, `make clamp-preset` (four
-corners each), `make pd-harmonics CORNERS=...`, `make comp-delay CORNERS=...` (tt unless named),
-`make pd-offset-mc` (tt unless `PD_MC_LIB`, `PD_MC_TEMP` and `PD_MC_VDD` name another corner),
-`make det-mismatch`, `make unit-cm-mc` (one unit's output common mode, 20 seeds), `make mismatch-acquisition` (the tuner from reset with three fixed
-mismatch seeds at ss_hot with 5.5 MHz and at ff_cold with 4.5 MHz), `make lock-cosim`, and
-`make long-reset` (the tuner with a 100 us reset).
-`make layout` draws and extracts the unit, `make layout-png` draws its picture.
+Block benches outside CI run under `signoff sim` with the corners and cells of
+`benches/blocks/blocks.toml`, so that every bench gets signoff's ngspice settings; each target
+has its run folder under `build/blocks/`. `make loop-budget` and `make tuning-range` run the
+five corners of the specification unless `CORNERS="..."` names others (the crossings
+ff_hot_lv, sf_cold, sf_hot, fs_cold, fs_hot, ss_rclow and ff_rchigh run only when named);
+`make det-cm` and `make clamp-preset` run the five corners; `make pd-harmonics`,
+`make comp-delay` and `make lock-cosim` run tt unless `CORNERS` names others; `make pd-offset-mc`,
+`make det-mismatch` and `make unit-cm-mc` run 20 fixed mismatch seeds at tt, or at the corner
+that `CORNERS` names, and print the sample mean and sigma. `make mismatch-acquisition` runs the
+tuner from reset with three fixed mismatch seeds at ss_hot with 5.5 MHz and at ff_cold with
+4.5 MHz, and `make long-reset` the tuner with a 100 us reset. `make logic` runs the lock
+detector's testbench and reset test, `make flow` its OpenROAD flow. `make model-spectrum`,
+`make model-sideband` and `make model-pullin` run the long records of the model.
+`make layout` draws and extracts the unit, `make layout-repeat` builds it a second time and
+compares the two extracted netlists byte for byte, and `make layout-png` draws its picture.
+`make tuner-corners-png`, `make slave-png` and `make budget-png` draw the datasheet's curves
+from the last runs.
 
 ## Tree
 
@@ -100,8 +110,11 @@ mismatch seeds at ss_hot with 5.5 MHz and at ff_cold with 4.5 MHz), `make lock-c
 | `layout/` | the unit's layout and its extraction, Magic Tcl scripts |
 | `spice/` | the hand-written levels `tune_core`, `tune_slave`, `brotune`, and the lock detector's `d_cosim` wrapper |
 | `rtl/` | `lock_detect` in SystemVerilog, run in the transient through Icarus |
-| `benches/` | ngspice decks: `tuner`, `slave` (lock, then the channel's AC in the same run), `unit_cmfb`, block benches and the loop-budget benches |
-| `scripts/` | the measurement of the tuner and slave figures, the command benches, the unit's finger folding, set-up and plots |
+| `model/` | the real-number SystemVerilog model of both loops, run in Verilator |
+| `tb/` | the lock detector's self-checking testbench (Verilator) and reset test (Icarus) |
+| `flow/` | the stock OpenROAD flow settings and constraints for `lock_detect` on sky130hd |
+| `benches/` | ngspice decks: `tuner`, `slave` (lock, then the channel's AC in the same run), `unit_cmfb`, the model's transistor decks, and the block benches with their configuration |
+| `scripts/` | the measurement of the tuner and slave figures, the command benches (slave, loads, model, logic, flow, loop budget), the unit's finger folding, set-up and plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, notes on design failures |
 

@@ -1,10 +1,35 @@
 brotune datasheet
 =================
 
-brotune locks a quadrature oscillator of two integrator units to the reference clock and holds
-its amplitude at 325 mVpp differential. The gm bus ``vtn`` and the Q bus ``vqn`` that achieve
-this tune the slave biquad and any other channel built from the same unit. Every figure below
-names the run that made it and whether it comes from the schematic cells or the extracted unit.
+brotune is the master-slave tuning IP for the 5 MHz gm-C channels of a SKY130 video front end.
+A quadrature oscillator of two integrator units is phase-locked to the reference clock and
+held at 325 mVpp differential. The gm bus ``vtn`` and the Q bus ``vqn`` that achieve this tune
+the slave Butterworth biquad in this IP and any other channel built from the same unit, with
+no trim. Every figure below names the run that made it and whether it comes from the model,
+the schematic cells or the extracted unit.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply ``vdd``
+     - 1.60 to 1.98 V
+   * - temperature
+     - -20 to 100 C
+   * - reference clock ``clk_ref``
+     - 4.5 to 5.5 MHz, CMOS
+   * - reference square ``sq_p``, ``sq_n``
+     - 230 mVpp differential at the reference frequency
+   * - bias current into ``ibias``
+     - 10 uA
+
+The corners that every row is held at are tt (1.80 V, 27 C), ss_cold (1.60 V, -20 C),
+ss_hot (1.60 V, 100 C), ss_hot_hi (1.98 V, 100 C) and ff_cold (1.98 V, -20 C). The ss corners
+take the kit's high resistors and capacitors and ff_cold its low ones.
 
 Ports
 -----
@@ -33,8 +58,8 @@ Ports
        resets the lock detector
    * - ``vcm``
      - output
-     - common-mode reference for the channels' inputs, 1.01 to 1.10 V over the four corners
-       (slave bench, ``vcm_v``, extracted unit)
+     - common-mode reference for the channels' inputs, 1.01 to 1.12 V over the five corners
+       (slave bench, ``vcm_v``, extracted unit, CI of 3a7c911)
    * - ``vtn``, ``vqn``
      - output
      - gm and Q tuning buses, gate loads only
@@ -93,122 +118,224 @@ While ``rst_n`` is low, followers powered only in reset hold ``vc`` at ``vc_mid`
 at ``vtap``, switches hold the bottom plates of C1 and of the Q integrator on ``vss``, the
 phase detector's bias is off, the detectors' inputs sit at ``vtap``, and MOS switches short the
 differential outputs of U1 and U2. The lock detector counts ``vco_clk`` over 64
-reference cycles and raises ``lock`` after two windows within 64 +-1.
+reference cycles and raises ``lock`` after two windows within 64 +-1 (see Lock detector).
 
-Figures
--------
+Use
+---
 
-The tuner bench runs the whole IP from power-up with discharged loop filters. The slave bench
-runs it from reset until ``lock`` rises and the controls agree over three successive
-five-period averages, then, in the same ngspice run, holds ``vc`` and ``qint`` at their
-averages, asserts reset for the operating point and takes the AC of the slave channel with
-its output load. Every device keeps its mismatch draw from lock run to AC, and the held
-``vtn`` and ``vqn`` come within 0.07 mV of their averages at every corner. The simulated unit
-is the extraction of the drawn layout with each device's fingers folded into one device
-(``make layout``, ``scripts/merge_fingers.py``), and the transients keep ngspice's default
-truncation tolerance beside the lock detector's code models (``xtrtol``).
+The host sources 10 uA into ``ibias``, drives ``clk_ref`` and the 230 mVpp square at the
+channel's tuning frequency, and holds ``rst_n`` low until the supply has settled. The square's
+amplitude sets the master's: its RMS equals the oscillator's at lock. After release the
+frequency settles and ``lock`` rises after two windows of 64 reference cycles within one count
+(times under Performance). A channel built from
+``tune_unit`` takes ``vtn`` and ``vqn`` on its gates and ``vcm`` as its input common mode, and
+its cutoff then follows the reference in the ratio of its capacitors to the master's. Each
+channel's bus load adds to the 150 fF of wiring that the benches place on ``vtn`` and ``vqn``.
+The master's outputs are shorted while ``rst_n`` is low, so that a long reset starts like a
+short one (``make long-reset``, below).
 
-.. list-table:: ``signoff run signoff/brotune.toml`` in CI on a clean clone of commit 445bb68. Extracted ``tune_unit`` (fingers folded) in master and slave, the other cells from their schematics
+Performance
+-----------
+
+Every row of the specification at every corner, from ``signoff run signoff/brotune.toml`` in
+CI on a clean clone of commit 3a7c911 (``make test``). Transistor rows use the extracted
+``tune_unit`` (Magic layout, capacitance only, fingers folded) in master and slave and every
+other cell from its schematic; ``sch`` marks a figure from schematic cells alone, ``model``
+one from the model bench. The tuner runs from power-up with discharged loop filters and reset
+released at 3 us. Rows marked *open* stand in ``signoff/pending`` with their reasons.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ss_hot_hi
+     - ff_cold
+   * - ``settle_5m0`` (us, 5 MHz, extracted)
+     - at most 40
+     - 7.2
+     - 12.3
+     - 10.0
+     - 56.4 (*open*)
+     - 7.9
+   * - ``lock_4m5_5m5`` (us, 4.5 / 5.5 MHz, extracted)
+     - at most 80
+     - 9.1 / 9.8
+     - 13.3 / 18.9
+     - 11.3 / 45.4
+     - 14.2 / no lock (*open*)
+     - 10.2 / 7.4
+   * - ``amplitude`` (mVpp, extracted)
+     - 308.75 to 341.25
+     - 333.2
+     - 318.7
+     - 327.4
+     - 357.2 (*open*)
+     - 338.0
+   * - ``slave_fc`` (% off 5 MHz, -3 dB point in MHz, extracted)
+     - at most 3
+     - 0.84 (4.958)
+     - 1.63 (5.082)
+     - 1.19 (5.060)
+     - 0.14 (5.007)
+     - 0.37 (4.981)
+   * - ``slave_q`` (extracted)
+     - 0.6364 to 0.7778
+     - 0.732
+     - 0.744
+     - 0.734
+     - 0.723
+     - 0.742
+   * - ``slave_fc_sigma`` (%, 20 samples, extracted)
+     - at most 1
+     - 3.24 over 19 samples (*open*)
+     -
+     -
+     -
+     -
+   * - ``supply_current`` (mA, extracted)
+     - at most 3.5
+     - 1.152
+     - 1.089
+     - 1.144
+     - 1.206
+     - 1.165
+   * - ``function_tt``, ``function`` (locked at 5 MHz, extracted)
+     - locked
+     - yes
+     - yes
+     - yes
+     - yes (at 81.7 us)
+     - yes
+   * - ``cmfb_phase_margin`` (deg, extracted)
+     - at least 45
+     - 66.9
+     - 73.6
+     - 71.9
+     - 68.0
+     - 62.9
+   * - ``pll_phase_margin`` (deg, lower gear, model)
+     - at least 45
+     - 56.7
+     - 53.1
+     - 52.6
+     - 59.8
+     - 55.9
+   * - ``amp_phase_margin`` (deg, model)
+     - at least 45
+     - 62.2
+     - 50.4
+     - 61.8
+     - 62.6
+     - 55.7
+   * - ``model_vc`` (%, model against extracted)
+     - at most 5
+     - 2.16
+     - 0.45
+     - 0.07
+     - 2.67
+     - 4.46
+   * - ``model_hd3`` (dBc, model, stretch)
+     - below -40
+     - -56.2
+     - -57.5
+     - -59.7
+     - -59.7
+     - -49.0
+   * - ``freq_pp`` (%, 4.5 / 5.0 / 5.5 MHz, extracted, project row)
+     - at most 0.2
+     - 0.023 / 0.128 / 0.025
+     - 0.031 / 0.117 / 0.023
+     - 0.036 / 0.103 / 0.019
+     - 0.032 / none / none (*open*)
+     - 0.026 / 0.144 / 0.018
+   * - ``load_m2_m1``, ``load_s1_m1``, ``load_s2_m2`` (fF, extracted, project rows)
+     - 20, 10, 100
+     - -1.2, +1.3, +95.0
+     - +2.7, +4.8, +89.3
+     - +8.1, +9.3, +93.8
+     - +9.6, +10.7 (*open*), +94.5
+     - -10.7, -7.3, +96.5
+
+The supply current leaves out the lock detector, which runs as co-simulated logic. Its power
+from the flow is 22.0 uW at tt with both clocks at 5 MHz (about 12 uA at 1.8 V), which brings
+the typical supply current to 1.164 mA. The lock detector's rows, which no corner bears on,
+are met: ``logic_bench`` 0 failures, ``logic_reset`` 0 unknown outputs, ``flow_violations``
+0, ``flow_setup`` 44.687 ns and ``flow_hold`` 0.092 ns (worst of the slow and fast corners with
+a 5 % derate). The planted faults are caught: ``cmfb_sense_inverted`` by
+``cmfb_phase_margin``, ``lpf_zero_short`` by ``pll_phase_margin``, ``lock_window_short`` by
+``logic_bench`` and ``unit_missing_contact`` by the unit's LVS.
+
+Other tuner figures of the same run:
+
+.. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ss_hot
+     - ss_hot_hi
      - ff_cold
-   * - locked at 4.5 / 5.0 / 5.5 MHz
-     - yes / yes / yes
-     - yes / yes / yes
-     - yes / yes / yes
-     - yes / yes / yes
-   * - settle time at 4.5 / 5.0 / 5.5 MHz (us, from power-up)
-     - 9.1 / 7.2 / 9.8
-     - 13.3 / 12.3 / 18.9
-     - 11.3 / 10.0 / 45.4
-     - 10.2 / 7.9 / 7.4
-   * - lock rising at 4.5 / 5.0 / 5.5 MHz (us)
+   * - ``lock`` rising at 4.5 / 5.0 / 5.5 MHz (us)
      - 33.4 / 30.5 / 39.5
      - 47.7 / 43.3 / 39.5
      - 47.7 / 43.3 / 62.8
+     - 47.7 / 81.7 / none
      - 33.4 / 30.5 / 27.9
-   * - frequency peak-to-peak after lock at 4.5 / 5.0 / 5.5 MHz (%)
-     - 0.023 / 0.128 / 0.025
-     - 0.031 / 0.117 / 0.023
-     - 0.036 / 0.103 / 0.019
-     - 0.026 / 0.144 / 0.029
-   * - amplitude at 5 MHz (mVpp)
-     - 333.2
-     - 318.7
-     - 327.4
-     - 338.0
    * - start-up peak at 4.5 / 5.0 / 5.5 MHz (mVpp)
      - 423 / 453 / 507
      - 425 / 481 / 540
      - 482 / 498 / 529
+     - 560 / 511 / 517
      - 428 / 383 / 426
    * - ``vc`` preset error at release (mV)
      - 0.7
      - -4.3
      - -1.3
+     - 3.2
      - 1.9
-   * - supply current at 5 MHz (mA)
-     - 1.152
-     - 1.089
-     - 1.144
-     - 1.165
-   * - slave -3 dB frequency, -90 degree frequency (MHz) and Q
-     - 4.958, 4.802, 0.732
-     - 5.082, 4.855, 0.744
-     - 5.060, 4.890, 0.734
-     - 4.981, 4.767, 0.742
-   * - slave DC gain
-     - 1.595
-     - 1.480
-     - 1.448
-     - 1.814
-   * - ``vtn`` ripple at lock, peak-to-peak (mV)
-     - 1.20
-     - 0.99
-     - 0.75
-     - 1.58
-   * - slave cutoff against ``vtn`` (MHz/V)
-     - 21.1
-     - 23.6
-     - 11.1
-     - 33.3
+   * - slave -90 degree frequency (MHz) and DC gain
+     - 4.802, 1.595
+     - 4.855, 1.480
+     - 4.890, 1.448
+     - 4.905, 1.541
+     - 4.767, 1.814
+   * - ``vtn`` ripple at lock (mV peak-to-peak, and as a share of f_u)
+     - 1.20, 0.51 %
+     - 0.99, 0.46 %
+     - 0.75, 0.16 %
+     - 0.81, 0.18 %
+     - 1.58, 1.05 %
    * - ``vcm`` at lock (V)
      - 1.054
      - 1.065
      - 1.104
+     - 1.117
      - 1.014
-   * - common-mode loop phase margin (deg)
-     - 66.9
-     - 73.6
-     - 71.9
-     - 62.9
 
-The lock transient at 5 MHz at the four corners (``make tuner-corners-png`` from the runs of
+The lock transient at 5 MHz at the five corners (``make tuner-corners-png``, from the runs of
 the table):
 
 .. image:: tuner_corners.png
 
-Each tuner run ends 16 us after ``lock`` rises, which holds the 10 us span of the frequency's
-peak-to-peak that starts 5 us after the rise. At 5 MHz the frequency is inside 0.5 % within
-12.3 us at every corner and stays within 0.15 % after ``lock``. The amplitude overshoots to 383
-to 498 mVpp, is pulled back by the fast path and then the PI loop, and settles from above over
-about 20 to 30 us, with no ringing after that. At ss_hot the oscillation grows from about 6 us
-while the frequency is still 8 to 9 % low, peaks at 498 mVpp at 9 us and decays without a dip.
-At ss_cold the oscillation starts about 4 us later than at the other corners. ``lock`` rises at
-the first possible window, 30.5 us at 5 MHz, except at ss_cold and ss_hot, one window later.
-The twelve runs at 4.5, 5.0 and 5.5 MHz read the same way (frequency and amplitude every 3 us),
-except ss_hot with 5.5 MHz, the longest pull-in. It starts 18 % low, the fast path pulls the
-amplitude down to 160 mVpp at 12 us, and the frequency creeps from 17 % to 8 % low between 12
-and 42 us before it pulls in at 44 us; it is inside 0.5 % from 45.4 us and ``lock`` rises at
-62.8 us. With 1 um mirrors the same run started 16.5 % low and took 26.9 us, because the
-2 um tails and bias diode lower the unit's f_u at a given ``vc`` by 2 to 4 % (``make
-loop-budget``). The highest start-up peak is ss_cold with 5.5 MHz, 540 mVpp. The slave's -3 dB
-point is 0.8 % below to 1.6 % above 5 MHz with Q 0.732 to 0.744.
-``signoff/pending`` lists every row that is not met.
+At tt, ss_cold, ss_hot and ff_cold the frequency is inside 0.5 % within 12.3 us at 5 MHz and
+stays within 0.15 % after ``lock``. The amplitude overshoots to 383 to 498 mVpp, is pulled back
+by the fast path and then the PI loop, and settles from above over 20 to 30 us with no ringing.
+At ss_cold the oscillation starts about 4 us later than at the other corners. ss_hot with
+5.5 MHz, the longest pull-in of those four corners, starts 18 % low and is inside 0.5 % from
+45.4 us. At ss_hot_hi the master leaves the preset 26 % below 5 MHz. The beat note pulls it up
+slowly, with a visible ripple at the beat on both frequency and amplitude, until it pulls in
+near 50 us; the amplitude decays from 511 mVpp to a flat 357 mVpp, and ``lock`` rises at
+81.7 us. At 5.5 MHz there it starts 31 % low (3.81 MHz at 10 us) and drifts down to 3.46 MHz
+by 80 us with no lock, while at 4.5 MHz it settles at 14.2 us and holds 356.5 mVpp.
+
+The slave channel's response at the held controls of the same runs (``make slave-png``):
+
+.. image:: slave_response.png
 
 Reset held for 100 us (``make long-reset``, tt, 5 MHz, on the circuit before the B pair, the
 dummy detectors and the V/I preset changed; not rerun since): ``m1`` stays below
@@ -224,8 +351,7 @@ clock states and the comparator taken at 332 mVpp. ``m1`` carries the detector (
 at tt), the comparator (31 fF) and the phase detector (19 fF). ``m2`` and ``s1`` carry a dummy
 detector and 50 fF of MIM in their place, ``s2`` a dummy detector, so that each slave node
 carries its master twin's gate loads and loss at every corner. Per side, from
-``signoff sim signoff/brotune.toml loads --corner C`` (extracted unit, other cells from their
-schematics):
+the CI of 3a7c911 (extracted unit, other cells from their schematics):
 
 .. list-table::
    :header-rows: 1
@@ -235,37 +361,43 @@ schematics):
      - tt
      - ss_cold
      - ss_hot
+     - ss_hot_hi
      - ff_cold
    * - ``m2`` less ``m1``
      - 20
      - -1.2
      - +2.7
      - +8.1
+     - +9.6
      - -10.7
    * - ``s1`` less ``m1``
      - 10
      - +1.3
      - +4.8
      - +9.3
+     - +10.7
      - -7.3
    * - ``s2`` less ``m2``
      - 100
      - +95.0
      - +89.3
      - +93.8
+     - +94.5
      - +96.5
 
 ``s2`` carries the B inputs of both slave units where ``m2`` carries one A input. With the
 2 um tails ``s2`` less ``m2`` rose from +81.0 to +95.0 fF at tt; the cause was not traced.
+At ss_hot_hi ``s1`` carries 10.7 fF more than ``m1`` against the bound of 10, so
+``load_s1_m1`` stands in ``signoff/pending``.
 
 Detector mismatch
 -----------------
 
 ``make det-mismatch`` runs the two detectors on their schematic bias and ``tune_qamp`` at tt
 with 20 fixed mismatch seeds, 325 mVpp sine against 230 mVpp square. The detectors differ by
-12.8 % sigma of the signal term (mean 5.0 %), which moves the locked amplitude by 6.4 % sigma
-against the plan's 2 %. Nearly all of it is the squarers' threshold offset acting on a
-quiescent current nine times the signal term. It stands in ``signoff/pending``.
+10.6 % sample sigma of the signal term (mean 1.4 %), which moves the locked amplitude by
+5.3 % sigma against the plan's 2 %. Nearly all of it is the squarers' threshold offset
+(10.3 % sigma) acting on a quiescent current 9.3 times the signal term. It stands in ``signoff/pending``.
 
 Slave matching
 --------------
@@ -275,9 +407,10 @@ cutoff's spread is each unit's output common mode, for the reason given under Op
 ``make unit-cm-mc`` takes one unit on its own bias at tt with 20 fixed seeds (schematic): its
 output common mode sits 23.2 mV above ``vcm`` on average and spreads by 5.17 mV sigma, against
 8.76 mV with 1 um mirrors. The rest of the spread comes from the fixed-load bias, the tails
-and the bias mirrors of ``tune_bias``. In CI on a clean clone of 445bb68 (extracted unit) the
-slave cutoff spreads by 3.24 % sigma over the 19 samples that gave a value, against 5.65 % with
-1 um mirrors. ``slave_fc_sigma`` stands in ``signoff/pending``; the
+and the bias mirrors of ``tune_bias``. In CI on clean clones of 445bb68 and 3a7c911 (extracted
+unit) the slave cutoff spreads by 3.24 % sample sigma over the 19 samples that gave a value,
+the same 19 values in both runs, against 5.65 % with 1 um mirrors. Sample 2 gives no value,
+because its amplitude loop relaxes (see Detector mismatch). ``slave_fc_sigma`` stands in ``signoff/pending``; the
 failure notes on the slave cutoff spread and on the high-gain common-mode loop give the runs
 and the three attempts.
 
@@ -290,20 +423,56 @@ all four lock: settle 7.5 to 9.9 us, ``lock`` at 33.4 us. At ss_hot with 5.5 MHz
 run settles in 26.3 us and locks at 51.2 us, seed 1 settles in 49.4 us, and seeds 2 and 3 stay
 17 to 21 % low to the end of the 85 us run: the master starts beyond the wide gear's lock-in
 range there, and the beat note's pull-in current of about 0.3 uA does not overcome the
-seeds' offsets. The PD's own offset is 0.052 uA sigma in the wide gear at ss and 100 C and
-0.064 uA at tt (``make pd-offset-mc``, 20 seeds). The row stands in ``signoff/pending``; the
+seeds' offsets. These runs were made on the circuit of 445bb68 and not repeated. The PD's own
+offset is 0.055 uA sample sigma in the wide gear at ss_hot and 0.069 uA at tt
+(``make pd-offset-mc``, 20 seeds, schematic). The row stands in ``signoff/pending``; the
 design-failure note on mismatch acquisition has the waveforms and the planned fix.
 
-Loop budgets
-------------
+Lock detector
+-------------
+
+``lock_detect`` counts ``vco_clk`` in a Gray-coded 8-bit counter, passes the count into the
+reference domain through two flip-flops, and compares each window of 64 reference cycles (after
+a first window of 8) with 64 +-1 counts. ``lock`` rises after two good windows and falls
+within two windows once ``vco_clk`` stops. Both clock domains have an asynchronous reset. The
+8-bit count aliases only near five times the reference, beyond the V/I's reach (failure note
+"Lock count aliasing at three times the reference").
+
+Its testbench (``tb/lock_detect_tb.sv``, Verilator, ``make logic``) places the vco edges so that
+every window holds an exact count whatever its phase, and checks counts 62 to 66 at three
+phases, half counts, the first window, nine stop points of ``vco_clk`` with restarts, a reset
+during operation and a sweep of 21 to 200 counts a window at 4.5, 5.0 and 5.5 MHz against a
+scoreboard; it ends with 0 failures. The reset test (``tb/lock_detect_reset_tb.sv``, Icarus)
+starts from unknown state and finds ``lock`` known at all 353 points that it checks. The stock
+OpenROAD flow for sky130hd (``flow/``, ``make flow``) routes the block with no violation.
+
+Model
+-----
+
+The model (``model/``, Verilator) holds one module a block: the two integrator units, each with
+its f_u against ``vtn``, its excess phase against ``vtn`` and ``vqn`` and a cubic compression;
+the multiplier phase detector with both gears; the loop filter; the V/I to ``vtn``; the
+square-law detectors, ``tune_qamp`` with its fast path, the reset presets and the comparator;
+and ``rtl/lock_detect.sv`` itself. The model bench (``scripts/model_bench.py``) runs the loop
+budget's block benches at the corner, fits the model's curves to them, runs the model from the
+presets to lock at 5 MHz, and runs the transistor master (``benches/model/master.sp``,
+extracted unit) in the same bench for its locked ``vc``. The phase margins are those of the
+model's linearised loops. At every corner the model's locked ``vc`` lies 0.07 to 4.46 % below
+the transistors' (signed error, CI of 3a7c911). The model does not reproduce every transient:
+it locks at 43.3 us at tt where the transistors do at 30.5 us, its locked amplitude at ss_cold
+is 477 mVpp against the transistors' 325, and at ss_hot_hi it settles at 35.4 us where the
+transistors take 56.4. Its long records are make targets: ``make model-spectrum``,
+``make model-sideband`` and ``make model-pullin``.
+
+Block budgets
+-------------
 
 Tuning range, frequency loop and amplitude loop from the block benches of
 ``make loop-budget`` (``benches/blocks/budget_*.sp``, schematic cells, ``vc`` at the 5 MHz
-point of each corner; run with the unit's 2 um mirrors). The plan's bound is in the second
-column. The PD gain is the average over a clock period from transients at two phase offsets;
-the loop gain multiplies it by the
-filter's impedance, the V/I's AC transfer with the whole ``vtn`` bus loaded, the PD's output
-mirror and the VCO gain of the range sweep.
+point of each corner, signoff's ngspice settings). The PD gain is the average over a clock
+period from transients at two phase offsets; the loop gain multiplies it by the filter's
+impedance, the V/I's AC transfer with the whole ``vtn`` bus loaded, the PD's output mirror and
+the VCO gain of the range sweep. The plan's bound is in the second column.
 
 .. list-table::
    :header-rows: 1
@@ -313,362 +482,157 @@ mirror and the VCO gain of the range sweep.
      - tt
      - ss_cold
      - ss_hot
+     - ss_hot_hi
      - ff_cold
-   * - ``fu_vc_min_mhz``
+   * - f_u at the V/I floor (MHz)
      - 
-     - 2.11859
-     - 1.79818
-     - 1.70417
-     - 2.75486
-   * - ``fu_vc_max_mhz``
+     - 2.12
+     - 1.8
+     - 1.7
+     - 1.59
+     - 2.75
+   * - f_u at the V/I ceiling (MHz)
      - 
-     - 10.5363
-     - 8.00406
-     - 6.86149
-     - 14.0693
-   * - ``false_low_margin_mhz``
+     - 10.5
+     - 8
+     - 6.86
+     - 8.63
+     - 14.1
+   * - margin above a third of 5.5 MHz (MHz)
      - > 0
-     - 0.285257
-     - -0.0351533
-     - -0.129163
-     - 0.921527
-   * - ``false_high_margin_mhz``
+     - 0.285
+     - -0.0352
+     - -0.129
+     - -0.246
+     - 0.922
+   * - margin below three times 4.5 MHz (MHz)
      - > 0
-     - 2.9637
-     - 5.49594
-     - 6.63851
-     - -0.5693
-   * - ``vc_4m05_v``
+     - 2.96
+     - 5.5
+     - 6.64
+     - 4.87
+     - -0.569
+   * - vc at 5 MHz (V)
      - 
-     - 0.972453
-     - 1.0034
-     - 1.0266
-     - 0.909465
-   * - ``vc_6m05_v``
-     - 
-     - 1.09033
-     - 1.10978
-     - 1.22194
-     - 0.995039
-   * - ``pd_vc_low_v``
-     - 
-     - 0.125
-     - 0.105
-     - 0.145
+     - 1.03
+     - 1.05
+     - 1.11
+     - 1.18
+     - 0.952
+   * - vc margin, 4.05 MHz to the usable low end (V)
+     - >= 0.15
+     - 0.0475
+     - 0.0784
+     - 0.152
+     - 0.17
+     - -0.0155
+   * - vc margin, 6.05 MHz to the usable high end (V)
+     - >= 0.15
+     - 0.285
      - 0.115
-   * - ``pd_vc_high_v``
+     - 0.103
+     - 0.273
+     - 0.38
+   * - VCO gain (MHz/V of vc)
      - 
-     - 1.675
-     - 1.495
-     - 1.475
-     - 1.865
-   * - ``vi_vc_low_v``
-     - 
-     - 0.925
-     - 0.925
-     - 0.875
-     - 0.925
-   * - ``vi_vc_high_v``
-     - 
-     - 1.375
-     - 1.225
-     - 1.325
-     - 1.375
-   * - ``vc_usable_low_v``
-     - 
-     - 0.925
-     - 0.925
-     - 0.875
-     - 0.925
-   * - ``vc_usable_high_v``
-     - 
-     - 1.375
-     - 1.225
-     - 1.325
-     - 1.375
-   * - ``fu_usable_low_mhz``
-     - 
-     - 3.31152
-     - 2.70294
-     - 2.40243
-     - 4.40592
-   * - ``fu_usable_high_mhz``
-     - 
-     - 9.47372
-     - 7.4304
-     - 6.63053
-     - 12.6794
-   * - ``vc_margin_low_v``
-     - >= 0.15
-     - 0.0474528
-     - 0.0784021
-     - 0.151599
-     - -0.0155352
-   * - ``vc_margin_high_v``
-     - >= 0.15
-     - 0.284672
-     - 0.115217
-     - 0.103056
-     - 0.379961
-   * - ``q_null_missing_points``
-     - 
-     - 0
-     - 0
-     - 0
-     - 0
-   * - ``q_lead_vqn0_range_min_deg``
-     - > 0
-     - 2.58085
-     - 2.436
-     - 3.11477
-     - 2.65906
-   * - ``q_lag_preset_range_min_deg``
-     - 
-     - 1.69407
-     - 1.44176
-     - -0.16142
-     - 1.76111
-   * - ``q_lag_preset_range_max_deg``
-     - 
-     - 2.7137
-     - 2.56008
-     - 1.73014
-     - 2.85689
-   * - ``vc_5m0_v``
-     - 
-     - 1.02734
-     - 1.05213
-     - 1.11127
-     - 0.952461
-   * - ``fu_lock_mhz``
-     - 
-     - 5.00218
-     - 5.00125
-     - 5.00052
-     - 5.00175
-   * - ``vtn_5m0_v``
-     - 
-     - 1.13861
-     - 1.13509
-     - 1.3087
-     - 1.04044
-   * - ``vqn_lock_v``
-     - 
-     - 0.594431
-     - 0.633635
-     - 0.579398
-     - 0.611881
-   * - ``kvco_mhz_per_v``
-     - 
-     - 17.171
-     - 19.0794
-     - 10.603
-     - 23.9602
-   * - ``q_lead_vqn0_deg``
-     - > 0
-     - 3.90541
-     - 3.09291
-     - 3.7913
-     - 4.89029
-   * - ``vqn_preset_v``
-     - 
-     - 0.629353
-     - 0.668239
-     - 0.608911
-     - 0.631674
-   * - ``q_lag_preset_deg``
+     - 17.2
+     - 19.1
+     - 10.6
+     - 9.92
+     - 24
+   * - Q preset lag at 5 MHz (deg)
      - 3 to 5
-     - 2.35792
-     - 2.30934
-     - 1.43075
-     - 1.79378
-   * - ``vqn_preset_reset_v``
+     - 2.36
+     - 2.31
+     - 1.43
+     - 2.67
+     - 1.79
+   * - lead at vqn = 0 (deg)
+     - > 0
+     - 3.91
+     - 3.09
+     - 3.79
+     - 3.53
+     - 4.89
+   * - PD gain, wide / narrow (uA/rad)
      - 
-     - 0.629353
-     - 0.668239
-     - 0.608911
-     - 0.631674
-   * - ``q_lag_preset_reset_deg``
-     - 3 to 5
-     - 2.35792
-     - 2.30934
-     - 1.43075
-     - 1.79378
-   * - ``q_slope_deg_per_v``
+     - 1.72 / 0.428
+     - 1.8 / 0.448
+     - 1.41 / 0.351
+     - 1.48 / 0.37
+     - 1.96 / 0.491
+   * - loop filter R, wide / narrow (kOhm)
      - 
-     - 59.486
-     - 56.475
-     - 44.995
-     - 83.227
-   * - ``lpf_wide_leak_us``
+     - 17.5 / 34.9
+     - 18.4 / 36.8
+     - 29.6 / 59.3
+     - 23.6 / 47.2
+     - 11.4 / 22.8
+   * - loop filter C in all (pF)
      - 
-     - 0.0689723
-     - 0.0748855
-     - 0.0953337
-     - 0.0642047
-   * - ``lpf_wide_c_total_pf``
-     - 
-     - 99.0697
-     - 100.093
-     - 98.8329
-     - 98.938
-   * - ``lpf_wide_c2_pf``
-     - 
-     - 2.09008
-     - 2.10988
-     - 2.08642
-     - 2.09158
-   * - ``lpf_wide_r_kohm``
-     - 
-     - 17.4711
-     - 18.4162
-     - 29.609
-     - 11.3801
-   * - ``lpf_wide_zero_khz``
-     - 
-     - 93.9334
-     - 88.2004
-     - 55.5598
-     - 144.408
-   * - ``lpf_narrow_leak_us``
-     - 
-     - 0.0306621
-     - 0.0326829
-     - 0.0441285
-     - 0.0263932
-   * - ``lpf_narrow_c_total_pf``
-     - 
-     - 98.9362
-     - 99.9398
-     - 98.4568
-     - 98.8814
-   * - ``lpf_narrow_c2_pf``
-     - 
-     - 2.083
-     - 2.10195
-     - 2.08025
-     - 2.08378
-   * - ``lpf_narrow_r_kohm``
-     - 
-     - 34.9373
-     - 36.8341
-     - 59.254
-     - 22.7527
-   * - ``lpf_narrow_zero_khz``
-     - 
-     - 47.0345
-     - 44.1635
-     - 27.8696
-     - 72.264
-   * - ``pd_wide_ua_per_rad``
-     - 
-     - 1.71547
-     - 1.79811
-     - 1.40775
-     - 1.95882
-   * - ``pd_narrow_ua_per_rad``
-     - 
-     - 0.428481
-     - 0.447532
-     - 0.350963
-     - 0.490905
-   * - ``pd_quadrature_deg``
-     - 
-     - 269.244
-     - 268.586
-     - 268.59
-     - 269.541
-   * - ``pd_offset_mrad``
-     - 
-     - -9.87904
-     - -17.5164
-     - -20.6847
-     - -3.52229
-   * - ``vi_gain``
-     - 
-     - 0.816344
-     - 0.80678
-     - 0.932758
-     - 0.729594
-   * - ``pll_wide_fc_khz``
-     - >= 500
-     - 498.947
-     - 598.589
-     - 412.428
-     - 532.363
-   * - ``pll_wide_pm_deg``
+     - 99.1
+     - 100
+     - 98.8
+     - 99.6
+     - 98.9
+   * - frequency loop crossover, wide / narrow (kHz)
+     - >= 500 wide
+     - 499 / 253
+     - 599 / 305
+     - 412 / 212
+     - 340 / 171
+     - 532 / 269
+   * - phase margin, wide / narrow (deg)
      - >= 50
-     - 56.1147
-     - 52.1075
-     - 51.2638
-     - 55.6475
-   * - ``pll_wide_outer_deg``
+     - 56.1 / 64.4
+     - 52.1 / 62.3
+     - 51.3 / 61.7
+     - 59.4 / 65.9
+     - 55.6 / 63
+   * - outer poles at crossover, wide (deg)
      - <= 20
-     - 16.8474
-     - 21.3668
-     - 22.1837
-     - 14.7072
-   * - ``pll_narrow_fc_khz``
+     - 16.8
+     - 21.4
+     - 22.2
+     - 13.2
+     - 14.7
+   * - amplitude loop crossover (kHz)
      - 
-     - 252.877
-     - 305.03
-     - 212.062
-     - 269.427
-   * - ``pll_narrow_pm_deg``
+     - 127
+     - 249
+     - 165
+     - 88.5
+     - 125
+   * - amplitude loop phase margin (deg)
      - >= 50
-     - 64.3502
-     - 62.3141
-     - 61.667
-     - 63.0213
-   * - ``pll_narrow_outer_deg``
-     - <= 20
-     - 8.6765
-     - 11.1853
-     - 11.7433
-     - 7.46395
-   * - ``det_gain_ua_per_v``
-     - 
-     - 2.18031
-     - 4.86658
-     - 2.41462
-     - 2.23262
-   * - ``amp_balance_mvpp``
-     - 
-     - 324.651
-     - 322.976
-     - 323.401
-     - 325.784
-   * - ``qamp_gain_mohm``
-     - 
-     - 7.7851
-     - 6.76223
-     - 7.54553
-     - 6.52382
-   * - ``dsigma_dvqn_per_us_v``
-     - 
-     - 32.6311
-     - 30.9736
-     - 24.6738
-     - 45.6503
-   * - ``amp_fc_khz``
-     - 
-     - 127.31
-     - 249.29
-     - 165.061
-     - 124.793
-   * - ``amp_pm_deg``
-     - >= 50
-     - 61.4726
-     - 49.0159
-     - 60.3987
-     - 55.0285
-   * - ``amp_fc_ratio``
+     - 61.5
+     - 49
+     - 60.4
+     - 61.8
+     - 55
+   * - narrow crossover over amplitude crossover
      - >= 3
-     - 1.9863
-     - 1.22359
-     - 1.28475
-     - 2.15898
+     - 1.99
+     - 1.22
+     - 1.28
+     - 1.94
+     - 2.16
+   * - amplitude balance of the detectors (mVpp)
+     - 
+     - 325
+     - 323
+     - 323
+     - 325
+     - 326
 
+The unit's small-signal f_u at the locked ``vqn`` against ``vc`` through the V/I, with the
+4.05 to 6.05 MHz range shaded and both false-lock points dashed (``make budget-png``):
+
+.. image:: tuning_range.png
+
+The frequency loop gain in both gears at the five corners (same run):
+
+.. image:: loop_gain.png
 
 Block benches
 -------------
@@ -686,26 +650,41 @@ conversion of the sine with that of the 230 mVpp square of equal RMS.
      - Common mode (% per mV)
      - Settled after ramp (us)
    * - tt
-     - 0.45
-     - -0.22
-     - 2e-5
-     - 2.0
+     - 0.378
+     - -0.15
+     - 2.6e-5
+     - 2.2
    * - ss_cold
-     - 1.27
-     - 4.5
-     - 0.11
+     - 1.097
+     - 5.44
+     - 0.21
      - 9.0
    * - ss_hot
-     - 0.53
-     - 0.87
-     - 0.013
-     - 6.6
+     - 0.463
+     - 0.89
+     - 0.039
+     - 7.4
+   * - ss_hot_hi
+     - 0.248
+     - -0.21
+     - 2.0e-4
+     - 2.4
    * - ff_cold
-     - 0.47
+     - 0.373
      - -0.87
      - 0
      - 1.0
 
-Phase detector (``make pd-harmonics``, tt, schematic): conversion 4.27 uA at the fundamental,
-1.42, 0.85 and 0.61 uA at 3, 5 and 7 times (1/3, 1/5 and 1/7, so the lower pair does not
-switch), 0.0002 uA for the 7/5 term, narrow to wide ratio 0.250, offset -0.011 uA.
+Phase detector (``make pd-harmonics``, tt, schematic): conversion 1.736 uA at the fundamental,
+0.578, 0.347 and 0.247 uA at 3, 5 and 7 times (1/3, 1/5 and 1/7, so the lower pair does not
+switch), 5.1e-5 uA for the 7/5 term, narrow to wide ratio 0.250, offset -0.010 uA.
+
+Comparator (``make comp-delay``, tt, schematic): hysteresis 13.7 mV (trip points +6.84 and
+-6.90 mV), 33.5 uA, delay 6.2 ns at 5 MHz. Reset clamp (``make clamp-preset``, schematic):
+``vc`` preset error 2.7, -0.2, 2.0, 5.6 and 3.4 mV at tt, ss_cold, ss_hot, ss_hot_hi and
+ff_cold. Lock detector in ``d_cosim`` (``make lock-cosim``): ``lock`` rises at 30.50 us and
+falls 3.52 us after the vco stops.
+
+Every block bench runs under ``signoff sim`` with the corners and cells of
+``benches/blocks/blocks.toml``, so it gets the same ngspice settings as the sign-off runs. The
+mismatch targets print the sample sigma (n - 1) of 20 fixed seeds.

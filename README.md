@@ -39,35 +39,42 @@ plot).
 
 ## Results
 
-Figures from `signoff run signoff/brotune.toml` in CI on a clean clone of commit 445bb68
+Figures from `signoff run signoff/brotune.toml` in CI on a clean clone of commit 3a7c911
 (`make test`), fixed seeds: the drawn `tune_unit` (Magic layout, capacitance extracted, the
 fingers of each device folded into one) in master and slave, every other cell from its
-schematic. `signoff/pending` lists every row that is not met, with its reason.
+schematic, and the model rows from the model bench. `doc/datasheet.rst` gives the same table
+with the other figures of the run. `signoff/pending` lists every row that is not met, with its
+reason.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
-|---|---|---|---|---|---|---|
-| settle_5m0 (us, 5 MHz) | at most 40 | 7.2 | 12.3 | 10.0 | 7.9 | met |
-| lock_4m5_5m5 (us, 4.5 / 5.5 MHz) | at most 80 | 9.1 / 9.8 | 13.3 / 18.9 | 11.3 / 45.4 | 10.2 / 7.4 | met |
-| amplitude (mVpp) | 308.75 to 341.25 | 333.2 | 318.7 | 327.4 | 338.0 | met |
-| freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.023 / 0.128 / 0.025 | 0.031 / 0.117 / 0.023 | 0.036 / 0.103 / 0.019 | 0.026 / 0.144 / 0.029 | met |
-| slave_fc (%, size of the error; -3 dB at 4.958 / 5.082 / 5.060 / 4.981 MHz) | at most 3 | 0.84 | 1.63 | 1.19 | 0.37 | met |
-| slave_q | 0.6364 to 0.7778 | 0.732 | 0.744 | 0.734 | 0.742 | met |
-| slave_fc_sigma (%, 20 samples) | at most 1 | 3.24 over the 19 samples that gave a value; sample 2's controls never settle | | | | open |
-| load_m2_m1, load_s1_m1, load_s2_m2 (fF, project rows) | 20, 10, 100 | -1.2, +1.3, +95.0 | +2.7, +4.8, +89.3 | +8.1, +9.3, +93.8 | -10.7, -7.3, +96.5 | met |
-| supply_current (mA) | at most 3.5 | 1.152 | | | | met |
-| function_tt | locked | 1 | | | | met |
-| function | locked | 1 | 1 | 1 | 1 | met |
-| cmfb_phase_margin (deg) | at least 45 | 66.9 | 73.6 | 71.9 | 62.9 | met |
-| pll_phase_margin, amp_phase_margin, model_vc, model_hd3 | | model not built | | | | open |
-| logic_bench, logic_reset, flow rows | | not built | | | | open |
+| Row | Limit | tt | ss_cold | ss_hot | ss_hot_hi | ff_cold | State |
+|---|---|---|---|---|---|---|---|
+| settle_5m0 (us, 5 MHz) | at most 40 | 7.2 | 12.3 | 10.0 | 56.4 | 7.9 | open at ss_hot_hi |
+| lock_4m5_5m5 (us, 4.5 / 5.5 MHz) | at most 80 | 9.1 / 9.8 | 13.3 / 18.9 | 11.3 / 45.4 | 14.2 / no lock | 10.2 / 7.4 | open at ss_hot_hi |
+| amplitude (mVpp) | 308.75 to 341.25 | 333.2 | 318.7 | 327.4 | 357.2 | 338.0 | open at ss_hot_hi |
+| freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.023 / 0.128 / 0.025 | 0.031 / 0.117 / 0.023 | 0.036 / 0.103 / 0.019 | 0.032 / none / none | 0.026 / 0.144 / 0.018 | open at ss_hot_hi |
+| slave_fc (%, size of the error) | at most 3 | 0.84 | 1.63 | 1.19 | 0.14 | 0.37 | met |
+| slave_q | 0.6364 to 0.7778 | 0.732 | 0.744 | 0.734 | 0.723 | 0.742 | met |
+| slave_fc_sigma (%, 20 samples) | at most 1 | 3.24 over the 19 samples that gave a value | | | | | open |
+| load_m2_m1, load_s1_m1, load_s2_m2 (fF, project rows) | 20, 10, 100 | -1.2, +1.3, +95.0 | +2.7, +4.8, +89.3 | +8.1, +9.3, +93.8 | +9.6, +10.7, +94.5 | -10.7, -7.3, +96.5 | load_s1_m1 open at ss_hot_hi |
+| supply_current (mA) | at most 3.5 | 1.152 | | | | | met |
+| function_tt, function | locked | 1 | 1 | 1 | 1 | 1 | met |
+| cmfb_phase_margin (deg) | at least 45 | 66.9 | 73.6 | 71.9 | 68.0 | 62.9 | met |
+| pll_phase_margin (deg, model) | at least 45 | 56.7 | 53.1 | 52.6 | 59.8 | 55.9 | met |
+| amp_phase_margin (deg, model) | at least 45 | 62.2 | 50.4 | 61.8 | 62.6 | 55.7 | met |
+| model_vc (%, model against extracted) | at most 5 | 2.16 | 0.45 | 0.07 | 2.67 | 4.46 | met |
+| model_hd3 (dBc, model, stretch) | below -40 | -56.2 | -57.5 | -59.7 | -59.7 | -49.0 | met |
+| logic_bench, logic_reset | 0 | 0, 0 | | | | | met |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 44.687, 0.092 | | | | | met |
 
 The drawn unit has its own configuration, `signoff run signoff/tune_unit.toml`: DRC clean,
 LVS match by netgen, capacitance extracted, 8158.9 um2, its common-mode loop row at tt, ss_hot
 and ff_cold, and the planted missing contact caught by LVS; it ends in SIGNOFF PASS.
 
-The planted fault of `brotune` (common-mode sense inverted in `tune_unit`, schematic and
-layout) is caught by `cmfb_phase_margin`. The supply current leaves out the lock detector,
-which runs as co-simulated logic. Block budgets (tuning range, both loops' gain and margin
+The planted faults of `brotune` are caught: the common-mode sense inverted in `tune_unit`
+(schematic and layout) by `cmfb_phase_margin`, the loop filter's zero resistor shorted by
+`pll_phase_margin`, and the lock window one reference cycle short by `logic_bench`. The supply
+current leaves out the lock detector, which runs as co-simulated logic; its flow gives 22.0 uW
+at tt with both clocks at 5 MHz. Block budgets (tuning range, both loops' gain and margin
 at every corner) are in `doc/datasheet.rst`, from `make loop-budget`.
 
 ## Use
@@ -120,12 +127,15 @@ from the last runs.
 
 ## Run time
 
-In CI on a clean clone of commit 445bb68 (8 cores) the whole of `make test` took 26.4 minutes
-(`ci wall time: 1586 s`). The same circuit took 49.6 minutes on a clean clone of c60963b
-(`2976 s`), because slave sample 4 stalled in its held operating point until the bench's
-30 minute limit, and the cores were shared with a `make loop-budget` run. Magic writes the
-extraction's capacitor lines in a different order on every run, so the two clones simulated
-netlists that differ in that order, which is the likely reason why the stall came in one run
-and not the other. With eight runs sharing the cores, a tuner run takes 6 to
-7.5 minutes and a slave run 5 to 6 minutes, with the extracted unit. The design-failure note on
-the CI time gives the changes that brought it down from 128 minutes.
+With the fifth corner, the model bench, the logic and flow benches and their planted faults,
+`make test` on a clean clone of commit 3a7c911 (8 cores, shared with one model bench run)
+took 38 minutes from the clone to the verdict: 24 minutes for the brotune rows (15 tuner runs,
+25 slave runs, five model and five loads runs, the logic and flow benches) and 13.4 minutes for
+its three planted faults, of which `lpf_zero_short` reruns the model bench at five corners.
+That run stopped at `load_s1_m1` at ss_hot_hi, a row that was not yet listed; it is listed
+since. The extraction is now written in a fixed order and every held operating point of the
+slave bench converged by dynamic gmin stepping, so two clones simulate the same netlist and no
+slave sample stalls; the 20 slave samples at tt gave the same values in this tree and in the
+clean clone. A tuner run takes 6 to 8 minutes and a slave run about 1.5 to 3 minutes with the
+extracted unit. The design-failure note on the CI time gives the changes that brought it down
+from 128 minutes.

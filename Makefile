@@ -233,7 +233,7 @@ model-sideband: model $(PYTHON)
 	$(call model_record,sideband,ff_cold,--stop 400e-6 --tone 4.1e6 --tone-vpp 0.1)
 
 model-pullin: model $(PYTHON)
-	$(call model_record,pullin,ss_hot_hi,--fref 5.5e6 --stop 200e-6)
+	$(call model_record,pullin,ss_hot_hi,--fref 5.5e6 --stop 300e-6)
 
 # lock detector: testbench and reset test, and the stock OpenROAD flow with its slacks and power;
 # each fails on a failed check as well as on a run that breaks

@@ -142,7 +142,9 @@ CI on a clean clone of commit 3a7c911 (``make test``). Transistor rows use the e
 ``tune_unit`` (Magic layout, capacitance only, fingers folded) in master and slave and every
 other cell from its schematic; ``sch`` marks a figure from schematic cells alone, ``model``
 one from the model bench. The tuner runs from power-up with discharged loop filters and reset
-released at 3 us. Rows marked *open* stand in ``signoff/pending`` with their reasons.
+released at 3 us. The model rows come from ``signoff sim signoff/brotune.toml model`` at each
+corner on the model with the units' input common mode, which came after 3a7c911. Rows marked
+*open* stand in ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -219,11 +221,11 @@ released at 3 us. Rows marked *open* stand in ``signoff/pending`` with their rea
      - 62.9
    * - ``pll_phase_margin`` (deg, lower gear, model)
      - at least 45
-     - 56.7
-     - 53.1
-     - 52.6
-     - 59.8
-     - 55.9
+     - 57.6
+     - 53.8
+     - 52.9
+     - 60.1
+     - 55.7
    * - ``amp_phase_margin`` (deg, model)
      - at least 45
      - 62.2
@@ -233,18 +235,18 @@ released at 3 us. Rows marked *open* stand in ``signoff/pending`` with their rea
      - 55.7
    * - ``model_vc`` (%, model against extracted)
      - at most 5
-     - 2.16
-     - 0.45
-     - 0.07
-     - 2.67
-     - 4.46
+     - 1.28
+     - 0.62
+     - 0.88
+     - 1.27
+     - 3.45
    * - ``model_hd3`` (dBc, model, stretch)
      - below -40
-     - -56.2
-     - -57.5
-     - -59.7
-     - -59.7
-     - -49.0
+     - -56.0
+     - -57.8
+     - -59.2
+     - -59.9
+     - -48.7
    * - ``freq_pp`` (%, 4.5 / 5.0 / 5.5 MHz, extracted, project row)
      - at most 0.2
      - 0.023 / 0.128 / 0.025
@@ -457,12 +459,22 @@ and ``rtl/lock_detect.sv`` itself. The model bench (``scripts/model_bench.py``) 
 budget's block benches at the corner, fits the model's curves to them, runs the model from the
 presets to lock at 5 MHz, and runs the transistor master (``benches/model/master.sp``,
 extracted unit) in the same bench for its locked ``vc``. The phase margins are those of the
-model's linearised loops. At every corner the model's locked ``vc`` lies 0.07 to 4.46 % below
-the transistors' (signed error, CI of 3a7c911). The model does not reproduce every transient:
-it locks at 43.3 us at tt where the transistors do at 30.5 us, its locked amplitude at ss_cold
-is 477 mVpp against the transistors' 325, and at ss_hot_hi it settles at 35.4 us where the
-transistors take 56.4. Its long records are make targets: ``make model-spectrum``,
-``make model-sideband`` and ``make model-pullin``.
+model's linearised loops. The tuning sweep drives a unit's A input at ``vcm``, while in the
+master each A input sits at the previous unit's output common mode, 8.6 to 30.7 mV higher
+(``benches/model/unit_dc.sp``), which lowers the A pair's transconductance by 2 to 28 %; the
+model carries that factor. Its locked ``vc`` then lies 0.62 to 3.45 % from the transistors'
+(model above them at tt, ff_cold and ss_hot_hi, by 1.28, 3.45 and 1.27 %). The model does not
+reproduce every transient: it locks at 43.3 us at tt where the transistors do at 30.5 us, and
+its locked amplitude at ss_cold is 478 mVpp against the transistors' 319, because its fast
+path's trip and filter are design values, not fitted. Its long records are make targets. ``make model-spectrum`` (tt, 952 us after lock): third
+harmonic -56.0 dBc, fifth -100.2 dBc. The 10 MHz sideband of the ``vtn`` ripple, with a
+4.1 MHz tone of 100 mVpp on a model slave channel at ff_cold: -58.4 dBc at 5.9 MHz and
+-63.8 dBc at 14.1 MHz, with the model's own ripple at 0.63 % of f_u where the slave bench reads
+1.05 %; scaled to that, about -53.9 dBc. ``make model-pullin`` (ss_hot_hi, 5.5 MHz, 300 us):
+the model leaves the preset 29.8 % low and never locks, because the phase detector's offset
+pulls ``vc`` down faster than the beat note pulls it in: -35.2 % at 99 us, -40.0 % at 199 us
+and -45.6 % at 299 us. The transistors fail the same way there (3.81 MHz at 10 us, 3.46 MHz at
+80 us), so the model reproduces the failed pull-in that the aided acquisition must cure.
 
 Block budgets
 -------------

@@ -15,6 +15,7 @@ module tune_unit (
 
     real step;
     real c_total;
+    real cm_gain;
     real k3;
     real q3;
     real knee_width;
@@ -27,6 +28,7 @@ module tune_unit (
     initial begin
         step = get("step") * 1e-9;
         c_total = get("unit_c_total");
+        cm_gain = get("unit_cm_gain");
         k3 = get("unit_k3");
         q3 = get("unit_q3");
         knee_width = get("unit_knee_width");
@@ -54,7 +56,7 @@ module tune_unit (
         real g_a;
         real g_q;
         real current;
-        g_a = 2.0 * 3.141592653589793 * fu.at(vtn) * c_total;
+        g_a = 2.0 * 3.141592653589793 * fu.at(vtn) * c_total * cm_gain;
         g_q = g_a * $tan(lag_deg(vtn, vqn) * 3.141592653589793 / 180.0);
         current = g_a * pair(a) + b_ratio * g_a * pair(b) + g_q * out + q3 * out**3;
         if (shorted)

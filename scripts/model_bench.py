@@ -29,12 +29,16 @@ MODEL = ROOT / "build" / "model" / "model_run"
 RELEASE = 3e-6
 STEP_NS = 1.0
 TRACE_STEP = 2e-9
-STOP = 160e-6
-RECORD_START = 60e-6
+STOP = 240e-6
+RECORD_START = 40e-6
+RECORD_AFTER_LOCK = 5e-6
+RECORD_MIN = 40e-6
 VC_SPAN = 20e-6
 SEED_V = 20e-6
 
-# fixed parts of the model that no block bench gives
+# parts of the model that no block bench gives, from the cells' design: the PD's linear range,
+# pair B at 4/3 of pair A, the fast path's trip near 1.5 times the reference's mean square with
+# its filter of about two cycles and its 1 uA unwinding sink
 PD_LINEAR = 0.165
 SQUARE_VPP = 0.23
 B_RATIO = 4 / 3
@@ -271,7 +275,7 @@ def frequency_margins(params, tables, vc_lock):
     parameters and the loop budget's loop equation."""
     vtn, vtn_slope = hermite(*tables["vi_vtn"], vc_lock)
     _, fu_slope = hermite(*tables["unit_fu"], vtn)
-    kvco = fu_slope * vtn_slope
+    kvco = fu_slope * vtn_slope * params["unit_cm_gain"]
     freq = np.logspace(3, 8, 501)
     vi = two_poles(freq, params["vi_tau1"], params["vi_tau2"])
     result = {"kvco_mhz_per_v": kvco / 1e6}
@@ -364,6 +368,17 @@ def locked_vc(path, span=VC_SPAN):
     return float(np.mean(vc[inside]))
 
 
+def locked_record(path, lock_rise_us, after=RECORD_AFTER_LOCK, least=RECORD_MIN):
+    """m1 of the record from a little after lock rose; the spectrum needs a locked span."""
+    if lock_rise_us is None:
+        raise measure.MeasureError(f"{path}: the model did not lock, so the record has no locked span")
+    time, m1 = measure.read_wrdata(path, ["time", "m1"])
+    inside = time >= lock_rise_us * 1e-6 + after
+    if not inside.any() or time[-1] - time[inside][0] < least:
+        raise measure.MeasureError(f"{path}: less than {least * 1e6:g} us of record after lock")
+    return time[inside], m1[inside]
+
+
 def ripple_pct(path, tables, span=VC_SPAN):
     """Peak-to-peak of vtn over the last span as a share of f_u."""
     time, vtn = measure.read_wrdata(path, ["time", "vtn"])
@@ -379,14 +394,19 @@ def model_parameters(points, vc_lock, pd, amp, impedances, vi, unit_dc):
     tables = unit_tables(points)
     params = {}
 
-    # unit: C_total from the A pair's dc transconductance and f_u at the 5 MHz point
-    (x_in, current_in), (x_out, current_out) = unit_dc
+    # unit: C_total from the A pair's dc transconductance and f_u at the 5 MHz point, which the
+    # tuning sweep takes with the A input at vcm; in the master each A input sits at the
+    # previous unit's output common mode, and the A pair's gain there scales every unit
+    (sweeps, cm_offset_mv) = unit_dc
+    (x_in, current_in), (x_out, current_out), (x_shifted, current_shifted) = sweeps
     g_a, cubic_a = fit_cubic(x_in, current_in)
     _, cubic_out = fit_cubic(x_out, current_out)
-    if g_a <= 0:
+    g_shifted, _ = fit_cubic(x_shifted, current_shifted)
+    if g_a <= 0 or g_shifted <= 0:
         raise FitError("the A pair's output current does not rise with its input")
     fu_lock = hermite(*tables["unit_fu"], hermite(*tables["vi_vtn"], vc_lock)[0])[0]
-    params.update(unit_c_total=g_a / (2 * math.pi * fu_lock), unit_k3=cubic_a / g_a, unit_q3=cubic_out,
+    params.update(unit_c_total=g_a / (2 * math.pi * fu_lock), unit_cm_gain=g_shifted / g_a,
+                  unit_k3=cubic_a / g_a, unit_q3=cubic_out,
                   unit_knee_width=KNEE_WIDTH, unit_b_ratio=B_RATIO, unit_seed=SEED_V)
 
     # V/I poles
@@ -424,7 +444,7 @@ def model_parameters(points, vc_lock, pd, amp, impedances, vi, unit_dc):
     swing = values["qint_lock"] - values["vtap"]
     if abs(swing) < 1e-3:
         raise FitError(f"the locked integrator sits {swing * 1e3:.2f} mV from its preset")
-    gain = (loop_budget_vqn_lock(points, vc_lock) - values["vqn_preset"]) / swing
+    gain = (locked_vqn(points, vc_lock) - values["vqn_preset"]) / swing
     qamp = fit_qamp(q_freq, q_values, gain)
     params.update(qamp_gain=gain, qamp_c=qamp["c"], qamp_r=qamp["r"], qamp_leak=qamp["leak"],
                   qamp_tau1=qamp["tau1"], qamp_tau2=qamp["tau2"], qamp_vqn_top=loop_budget.VQN_TOP,
@@ -433,10 +453,11 @@ def model_parameters(points, vc_lock, pd, amp, impedances, vi, unit_dc):
 
     # reset presets and comparator
     params.update(clamp_vc_mid=points["vc_mid"][0], clamp_vtap=values["vtap"], comp_hysteresis=COMP_HYSTERESIS)
-    return params, tables, {"qamp_misfit_pct": 100 * qamp["misfit"]}
+    return params, tables, {"qamp_misfit_pct": 100 * qamp["misfit"], "unit_cm_offset_mv": cm_offset_mv,
+                            "unit_cm_gain_pct": 100 * (params["unit_cm_gain"] - 1)}
 
 
-def loop_budget_vqn_lock(points, vc_lock):
+def locked_vqn(points, vc_lock):
     return float(np.interp(vc_lock, points["vc"], points["vqn_lock"]))
 
 
@@ -496,20 +517,22 @@ def unit_run(folder, header, netlist, vdd, vc, vqn):
     values = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "VDD": f"{vdd:g}", "VC": f"{vc:.6g}",
               "VQN": f"{vqn:.6g}", "SPAN": f"{UNIT_SPAN:g}", "STEP": f"{UNIT_STEP:g}"}
     write_deck(deck, "unit_dc.sp", values)
-    bench_run.run_deck(deck)
+    printed, _ = bench_run.run_deck(deck)
+    if "cm_offset_mv" not in printed:
+        raise BenchError("unit_dc.sp: no cm_offset_mv")
     try:
         sweeps = [measure.read_wrdata(folder / name, ["v-sweep", "di"])
-                  for name in ("unit_dc_input.dat", "unit_dc_output.dat")]
+                  for name in ("unit_dc_input.dat", "unit_dc_output.dat", "unit_dc_shifted.dat")]
     except measure.MeasureError as error:
         raise BenchError(str(error))
-    return sweeps
+    return sweeps, printed["cm_offset_mv"]
 
 
 def blocks(corner, fref):
     """The loop budget's block benches at the corner's 5 MHz point, two ngspice runs at a time."""
     points = loop_budget.sweep(corner)
     vc_lock = loop_budget.hermite_crossing(points["vc"], points["fu"], points["kvco"], fref)
-    vqn_lock = loop_budget_vqn_lock(points, vc_lock)
+    vqn_lock = locked_vqn(points, vc_lock)
     with ThreadPoolExecutor(2) as pool:
         pd_job = pool.submit(loop_budget.pd_results, corner, vc_lock)
         amp_job = pool.submit(loop_budget.amp_results, corner, vc_lock, vqn_lock)
@@ -578,7 +601,7 @@ def run(folder, header, netlist, vdd, fref):
         if tran["settled"] == 1:
             figures["vc_err_signed_pct"] = (vc_model - tran["vc_avg"]) / tran["vc_avg"] * 100
             figures["vc_err_pct"] = abs(figures["vc_err_signed_pct"])
-        record_time, record_m1 = measure.read_wrdata(record, ["time", "m1"])
+        record_time, record_m1 = locked_record(record, tuner["lock_rise_us"])
         f0, levels = harmonics_dbc(record_time, record_m1)
         figures["model_f0_mhz"] = f0 / 1e6
         figures["hd3_dbc"] = levels[3]
@@ -620,7 +643,7 @@ def record_run(source, folder, name, run):
 
 def spectrum(source, folder, fref, stop):
     trace, record, seconds = record_run(source, folder, "spectrum", run_parameters(fref, stop=stop))
-    time_, m1 = measure.read_wrdata(record, ["time", "m1"])
+    time_, m1 = locked_record(record, measure.measure_tuner(str(trace), fref, 1.0, RELEASE)["lock_rise_us"])
     f0, levels = harmonics_dbc(time_, m1)
     return {"f0_mhz": f0 / 1e6, "record_us": (time_[-1] - time_[0]) * 1e6, "hd3_dbc": levels[3],
             "hd5_dbc": levels[5], "model_s": seconds}

@@ -88,7 +88,7 @@ def loop_params(r_narrow):
     # PD gain as the model holds it: the multiplier's transconductance at 325 mVpp
     pd_slope = 4e-6
     params = {"lpf_c1": C1, "lpf_c2": C2, "lpf_r_wide": R, "lpf_r_narrow": r_narrow, "lpf_leak_wide": 0.0,
-              "lpf_leak_narrow": 0.0, "vi_tau1": 1e-15, "vi_tau2": 1e-15}
+              "lpf_leak_narrow": 0.0, "vi_tau1": 1e-15, "vi_tau2": 1e-15, "unit_cm_gain": 1.0}
     for gear in ("wide", "narrow"):
         params.update({f"pd_gain_{gear}": pd_slope * math.pi / 0.325, f"pd_tau1_{gear}": 1e-15,
                        f"pd_tau2_{gear}": 1e-15})
@@ -103,6 +103,14 @@ def test_second_order_loop_textbook_margin():
     for gear in ("wide", "narrow"):
         assert found[f"pll_{gear}_fc_khz"] == pytest.approx(CROSSOVER / (2 * math.pi) / 1e3, rel=5e-3)
         assert found[f"pll_{gear}_pm_deg"] == pytest.approx(PM, abs=0.3)
+
+
+def test_common_mode_gain_scales_the_vco_gain():
+    params, kvco = loop_params(R)
+    params["unit_cm_gain"] = 0.5
+    found = model_bench.frequency_margins(params, linear_tables(2 * kvco), 1.0)
+    assert found["kvco_mhz_per_v"] == pytest.approx(kvco / 1e6, rel=1e-6)
+    assert found["pll_wide_pm_deg"] == pytest.approx(PM, abs=0.3)
 
 
 def test_shorted_zero_gives_no_margin_in_either_gear():
@@ -231,3 +239,16 @@ def test_locked_vc_refuses_lock_low_garbled_or_missing(tmp_path):
 def test_missing_model_build_fails(tmp_path):
     with pytest.raises(model_bench.BenchError):
         model_bench.run_model(tmp_path, "model", tmp_path / "params.txt", model=tmp_path / "model_run")
+
+
+def test_locked_record_starts_after_lock(tmp_path):
+    path = tmp_path / "record.dat"
+    time = np.arange(0, 100e-6, 10e-9)
+    lines = ["time m1 out vtn"] + [f"{moment:.6e} {math.sin(moment * 1e7):.6e} 0 1.1" for moment in time]
+    path.write_text("\n".join(lines) + "\n")
+    kept, _ = model_bench.locked_record(path, 30.0)
+    assert kept[0] == pytest.approx(35e-6, abs=20e-9)
+    with pytest.raises(measure.MeasureError):
+        model_bench.locked_record(path, 70.0)
+    with pytest.raises(measure.MeasureError):
+        model_bench.locked_record(path, None)

@@ -42,7 +42,9 @@ plot).
 Figures from `signoff run signoff/brotune.toml` in CI on a clean clone of commit 3a7c911
 (`make test`), fixed seeds: the drawn `tune_unit` (Magic layout, capacitance extracted, the
 fingers of each device folded into one) in master and slave, every other cell from its
-schematic, and the model rows from the model bench. `doc/datasheet.rst` gives the same table
+schematic. The model rows come from `signoff sim signoff/brotune.toml model` at each corner on
+the model with the units' input common mode, which came after 3a7c911; `doc/datasheet.rst`
+gives the same table
 with the other figures of the run. `signoff/pending` lists every row that is not met, with its
 reason.
 
@@ -59,10 +61,10 @@ reason.
 | supply_current (mA) | at most 3.5 | 1.152 | | | | | met |
 | function_tt, function | locked | 1 | 1 | 1 | 1 | 1 | met |
 | cmfb_phase_margin (deg) | at least 45 | 66.9 | 73.6 | 71.9 | 68.0 | 62.9 | met |
-| pll_phase_margin (deg, model) | at least 45 | 56.7 | 53.1 | 52.6 | 59.8 | 55.9 | met |
+| pll_phase_margin (deg, model) | at least 45 | 57.6 | 53.8 | 52.9 | 60.1 | 55.7 | met |
 | amp_phase_margin (deg, model) | at least 45 | 62.2 | 50.4 | 61.8 | 62.6 | 55.7 | met |
-| model_vc (%, model against extracted) | at most 5 | 2.16 | 0.45 | 0.07 | 2.67 | 4.46 | met |
-| model_hd3 (dBc, model, stretch) | below -40 | -56.2 | -57.5 | -59.7 | -59.7 | -49.0 | met |
+| model_vc (%, model against extracted) | at most 5 | 1.28 | 0.62 | 0.88 | 1.27 | 3.45 | met |
+| model_hd3 (dBc, model, stretch) | below -40 | -56.0 | -57.8 | -59.2 | -59.9 | -48.7 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | met |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 44.687, 0.092 | | | | | met |
 

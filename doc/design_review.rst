@@ -281,8 +281,9 @@ extracted unit in master and slave.
        then a ladder of twenty source steps in place of the adaptive source stepping, whose
        step can shrink without end, so a sample that cannot converge fails with ngspice's
        error.
-     - ``make layout-repeat`` in CI (two builds compared byte for byte); the slave bench
-       with 20 samples at tt, every held operating point found by dynamic gmin stepping.
+     - ``make layout-repeat`` in CI (two builds compared byte for byte). The held operating
+       point is still *open*: in the CI of 0559aea slave samples 17 and 19 stalled in it for
+       over 29 minutes.
    * - F1
      - A steering rule on the count alone reads the silent start as a slow master, and a
        stopped ``clk_ref`` would hold a request on.

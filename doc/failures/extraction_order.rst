@@ -29,3 +29,9 @@ circuit) in place of the locked 1.168 V. It was dropped. With the kept sequence 
 20 samples at tt found every held operating point by dynamic gmin stepping, the held ``vtn``
 came within 0.011 mV of its transient average at the nominal run, and each sample's ngspice
 run took 73 to 80 s.
+
+This fix is not complete. In the clean-clone CI of 0559aea, on the same netlist and deck,
+slave samples 17 and 19 stalled in the held operating point for over 29 minutes, although
+they converged in the CI of 3a7c911. The dynamic gmin stepping that the sequence keeps is not
+bounded, and the runs are not repeatable in the held operating point, for a reason not yet
+found.

@@ -135,9 +135,10 @@ took 38 minutes from the clone to the verdict: 24 minutes for the brotune rows (
 25 slave runs, five model and five loads runs, the logic and flow benches) and 13.4 minutes for
 its three planted faults, of which `lpf_zero_short` reruns the model bench at five corners.
 That run stopped at `load_s1_m1` at ss_hot_hi, a row that was not yet listed; it is listed
-since. The extraction is now written in a fixed order and every held operating point of the
-slave bench converged by dynamic gmin stepping, so two clones simulate the same netlist and no
-slave sample stalls; the 20 slave samples at tt gave the same values in this tree and in the
-clean clone. A tuner run takes 6 to 8 minutes and a slave run about 1.5 to 3 minutes with the
+since. The extraction is now written in a fixed order, so two clones simulate the same netlist, and
+the 20 slave samples at tt gave the same values in this tree and in the clean clone of
+3a7c911. In the clean-clone CI of 0559aea, however, slave samples 17 and 19 stalled in the held
+operating point for over 29 minutes, so the held operating point is not yet bounded: the
+dynamic gmin stepping that it keeps can itself run that long. A tuner run takes 6 to 8 minutes and a slave run about 1.5 to 3 minutes with the
 extracted unit. The design-failure note on the CI time gives the changes that brought it down
 from 128 minutes.

@@ -144,10 +144,10 @@ if lock_end > $LOCK_LEVEL
     let vc_up = vc_avg + $VC_STEP
     set vc_up_value = "$&vc_up"
 
-    * bounded operating point: Newton, then ngspice's dynamic gmin stepping, then a ladder of
-    * twenty source steps in place of the adaptive one, whose step can shrink without end and
-    * ran one mismatch sample for half an hour; a sample that still fails ends here with
-    * ngspice's error
+    * held operating point: Newton, then ngspice's dynamic gmin stepping, then a ladder of
+    * twenty source steps in place of the adaptive one, whose step can shrink without end; the
+    * dynamic gmin stepping itself is not bounded, and two mismatch samples have stalled in it
+    * until the bench's time limit
     option itl1=200 itl6=100 srcsteps=20
     op
     let vtn_op = v(vtn)

@@ -1,14 +1,14 @@
 brotune tuner from power-up with discharged loop filters
 .param vdd=1.8 fref=5e6
-* host reset release; a long reset moves the whole run later
-.param trst=3u
+* supply ramp and host reset release; a long reset moves the whole run later
+.param tramp=1u trst=3u
 * seed current into U1's outputs: .noise of one unit gives 4 pA/rtHz differential at 5 MHz, over the 50 MHz of a 10 ns draw
 .param seed_amp=28n
 .include ../spice/brotune.spice
 
 * supply ramp and host bias
-vsup vdd 0 pwl(0 0 1u {vdd})
-iib vdd ibias pwl(0 0 1u 10u)
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+iib vdd ibias pwl(0 0 {tramp} 10u)
 
 * reference clock, 1 ns edges through 50 Ohm
 vclk clk_src 0 pulse(0 {vdd} {0.5/fref} 1n 1n {0.5/fref-1n} {1/fref})
@@ -31,7 +31,7 @@ rinn vcm in_n 10k
 xdut vdd 0 ibias clk_ref sq_p sq_n rst_n vcm vtn vqn in_p in_n out_p out_n lock brotune
 
 * slave output load: one unit's A input and 50 fF
-iload vdd ib_load pwl(0 0 1u 10u)
+iload vdd ib_load pwl(0 0 {tramp} 10u)
 xload out_p out_n vcm vcm load_p load_n vtn vqn vcm ib_load vdd 0 tune_unit
 cload_p out_p 0 50f
 cload_n out_n 0 50f

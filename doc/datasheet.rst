@@ -91,13 +91,22 @@ millivolt that it sits above ``vcm``, as much as it rises for a millivolt of ``v
 nfet mirror of the unit (its bias diode, the tails, the fixed-load bias and the common-mode
 tails) is therefore 2 um long.
 
-The phase detector multiplies ``m1`` by the buffered clock. Its output mirror passes 0.4 of
-the line current in the wide gear and 0.1 in the narrow gear, 1.7 uA/rad and 0.43 uA/rad at tt
-(loop budget, schematic). The loop filter is C2 (2 pF) on ``vc`` in parallel with C1 (about
-98 pF, ten pfets in accumulation) in series with R. R sits under C1: two nfets from C1's
-bottom plate to ``vss``, gated from ``vdd`` and from the gear, 17 kOhm wide and 35 kOhm narrow at
-tt. With its source on ``vss`` the resistor's overdrive is the supply less a threshold, so it
-rises at the slow corners, where the phase detector and the VCO gain fall. The V/I converter
+The phase detector multiplies ``m1`` by the buffered clock. Its output mirrors pass 0.4 of
+the line current into ``vc`` in the wide gear and 0.1 in the narrow gear, 1.7 uA/rad and
+0.43 uA/rad at tt (loop budget, schematic). Every output device carries its current in both
+gears: in the narrow gear three quarters of the nfet and of the pfet output are steered away
+from ``vc``, to ``vdd`` and ``vss``, so that no bias or line node moves when the gear changes.
+The steered part is three slices, which switch one after another about 0.3 us apart (0.2 us at
+ff_cold, 0.5 us at ss_hot), because ``lock`` changes on a clock edge, where the detector's
+10 MHz ripple on ``vc`` peaks, and a single step there moves the frequency of the next cycle.
+The loop filter is C2 (2 pF) on ``vc`` in parallel with C1 (about 98 pF, ten pfets in
+accumulation) in series with R. R sits under C1: two nfets from C1's bottom plate to ``vss``,
+both gated from ``vdd``, 17 kOhm wide and 35 kOhm narrow at tt. In the narrow gear a small
+switch opens the source of one of them, so that the resistor's own channel charge stays out
+of ``rc1``. It opens about 1 us after ``lock`` rises (0.7 us at ff_cold, 1.7 us at ss_hot), a
+cycle or more after the detector's last slice. With its source on ``vss`` the
+resistor's overdrive is the supply less a threshold, so it rises at the slow corners, where
+the phase detector and the VCO gain fall. The V/I converter
 is a degenerated pair with unequal tails that compares ``vc`` with ``vc_mid`` above a floor of
 1.5 uA. Its output builds ``vtn`` as the units see it: a follower at the A pair's density, a
 triode nfet gated from ``vdd`` and a diode of the degeneration's length. A copy of the output
@@ -128,9 +137,13 @@ channel's tuning frequency, and holds ``rst_n`` low until the supply has settled
 amplitude sets the master's: its RMS equals the oscillator's at lock. After release the
 frequency settles and ``lock`` rises after two windows of 64 reference cycles within one count
 (times under Performance). A channel built from
-``tune_unit`` takes ``vtn`` and ``vqn`` on its gates and ``vcm`` as its input common mode, and
-its cutoff then follows the reference in the ratio of its capacitors to the master's. Each
-channel's bus load adds to the 150 fF of wiring that the benches place on ``vtn`` and ``vqn``.
+``tune_unit`` takes ``vtn`` and ``vqn`` on its gates and ``vcm`` as its input common mode. Its
+unity-gain frequency then follows the reference in the ratio of its capacitors to the master's,
+a few per cent low at small signal, because the units' gm is lower there than at the master's
+325 mVpp (the slave's -90 degree frequency under Performance, 1.9 to 4.7 % below 5 MHz). The
+slave's -3 dB point lies on 5 MHz only because its Q is set to 0.72 to 0.74, so a channel that
+cannot take up this error in its Q sits up to about 5 % low. Each channel's bus load adds to
+the 150 fF of wiring that the benches place on ``vtn`` and ``vqn``.
 The master's outputs are shorted while ``rst_n`` is low, so that a long reset starts like a
 short one (``make long-reset``, below).
 

@@ -7,7 +7,8 @@ and what now covers it. A later review of the plan added rows S1 to S3. A second
 circuit's waveforms (C1 to C7, measured) and worked from the revised plan (D1 to D5,
 arithmetic), added twelve rows. A third round, measured on the drawn-unit circuit over the
 whole range of the specification and under mismatch, added E1 to E6, and the review of the
-plan that answers them added F1 to F6. Rows marked *open* are not yet covered by a passing
+plan that answers them added F1 to F6. A review of the waveforms and the documents added G1 to
+G3. Rows marked *open* are not yet covered by a passing
 run and stand in ``signoff/pending``. Block budgets are from ``make loop-budget`` on the
 schematic cells; tuner and slave figures are from ``signoff run signoff/brotune.toml`` with the
 extracted unit in master and slave.
@@ -318,3 +319,22 @@ extracted unit in master and slave.
      - Low
      - The CI time is measured again with the fifth corner and the model bench in.
      - README, run time.
+   * - G1
+     - When ``lock`` rose, the gear change moved single cycles 1 to 2 % off; the 8-cycle reading
+       hid it.
+     - High
+     - Steered, sliced detector outputs; filter switch delayed (failure note "Frequency step
+       at the gear change").
+     - ``gear_step``, per-cycle ``settle_5m0``.
+   * - G2
+     - A 10 ns supply ramp and a 1 us reset left the presets unsettled, and the master did not
+       lock.
+     - Medium
+     - ``rst_n`` is held low at least 2 us after ``vdd`` reaches 1.60 V.
+     - ``short_reset``, ``short_reset_function``.
+   * - G3
+     - The datasheet claimed the channel's cutoff tracks the reference, left out the load unit
+       from the supply current and the other processes from the amplitude miss.
+     - Low
+     - Statements narrowed.
+     - Datasheet, README, ``signoff/pending``.

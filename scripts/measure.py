@@ -15,6 +15,7 @@ AMP_CYCLES = 10
 SETTLE_BAND = 0.005
 RIPPLE_DELAY = 5e-6
 RIPPLE_SPAN = 10e-6
+GEAR_SPAN = 5e-6
 
 
 class MeasureError(Exception):
@@ -78,18 +79,22 @@ def measure_tuner(path, fref, vdd, release):
     if cycles < MIN_CYCLES:
         raise MeasureError(f"{path}: only {cycles} cycles of m1, the oscillator did not start")
 
-    # frequency over 8 cycles
-    freq = FREQ_CYCLES / (edges[FREQ_CYCLES:] - edges[:-FREQ_CYCLES])
-    freq_time = edges[FREQ_CYCLES:]
-    outside = np.abs(freq / fref - 1) > SETTLE_BAND
+    # frequency of each cycle, at the edge that ends it
+    cycle_freq = 1 / np.diff(edges)
+    cycle_time = edges[1:]
+    outside = np.abs(cycle_freq / fref - 1) > SETTLE_BAND
     settled = not outside[-1]
     if not settled:
         freq_settle = time[-1]
     elif outside.any():
-        freq_settle = freq_time[outside][-1]
+        freq_settle = cycle_time[outside][-1]
     else:
-        # in the band from the first window, so settled as soon as it was known
-        freq_settle = freq_time[0]
+        # in the band from the first cycle, so settled as soon as it was known
+        freq_settle = cycle_time[0]
+
+    # frequency over 8 cycles, for the swing after lock
+    freq = FREQ_CYCLES / (edges[FREQ_CYCLES:] - edges[:-FREQ_CYCLES])
+    freq_time = edges[FREQ_CYCLES:]
 
     # peak-to-peak over 10 cycles
     bounds = np.searchsorted(time, edges)
@@ -113,6 +118,14 @@ def measure_tuner(path, fref, vdd, release):
         in_span = (freq_time >= lock_rise + RIPPLE_DELAY) & (freq_time <= span_end)
         freq_pp = np.ptp(freq[in_span]) / fref * 100
 
+    # largest error of a cycle that ends within the gear change's span after lock
+    gear_step = None
+    if locked and lock_rise + GEAR_SPAN <= time[-1]:
+        in_span = (cycle_time > lock_rise) & (cycle_time <= lock_rise + GEAR_SPAN)
+        if not in_span.any():
+            raise MeasureError(f"{path}: no cycle of m1 ends within {GEAR_SPAN} s after lock rose")
+        gear_step = np.max(np.abs(cycle_freq[in_span] / fref - 1)) * 100
+
     return {
         "freq_settle_us": freq_settle * 1e6,
         "settled": int(settled),
@@ -123,6 +136,7 @@ def measure_tuner(path, fref, vdd, release):
         "locked": int(locked),
         "lock_rise_us": lock_rise * 1e6 if locked else None,
         "freq_pp_pct": freq_pp,
+        "gear_step_pct": gear_step,
     }
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import FREQ_CYCLES, MeasureError, read_wrdata, rising_crossings  # noqa: E402
+from measure import MIN_CYCLES, MeasureError, read_wrdata, rising_crossings  # noqa: E402
 
 
 def main(argv=None):
@@ -32,15 +32,15 @@ def main(argv=None):
             print(f"plot_tuner.py: {error}", file=sys.stderr)
             return 1
         edges = rising_crossings(time, m1, 0.0)
-        if len(edges) <= FREQ_CYCLES:
+        if len(edges) <= MIN_CYCLES:
             print(f"plot_tuner.py: {path}: the oscillator did not start", file=sys.stderr)
             return 1
 
-        # 8-cycle frequency and per-cycle peak-to-peak
-        freq = FREQ_CYCLES / (edges[FREQ_CYCLES:] - edges[:-FREQ_CYCLES])
+        # frequency and peak-to-peak of each cycle
+        freq = 1 / np.diff(edges)
         bounds = np.searchsorted(time, edges)
         spans = (np.maximum.reduceat(m1, bounds) - np.minimum.reduceat(m1, bounds))[:-1]
-        top.plot(edges[FREQ_CYCLES:] * 1e6, freq / 1e6, lw=0.8, label=label)
+        top.plot(edges[1:] * 1e6, freq / 1e6, lw=0.8, label=label)
         middle.plot(edges[:-1] * 1e6, spans * 1e3, lw=0.8)
         bottom.plot(time * 1e6, lock, lw=0.8)
     top.axhspan(args.fref * 0.995 / 1e6, args.fref * 1.005 / 1e6, color="0.85")

@@ -21,7 +21,6 @@ spec.loader.exec_module(measure)
 VDD = 1.8
 FREF = 5e6
 AMP = 0.1625
-WINDOW = 8 / FREF
 GAIN = 1.42
 
 
@@ -71,14 +70,14 @@ def tuner(capsys, path, *options):
 
 # tuner figures
 
-def test_frequency_step_settles_within_one_window(capsys, tmp_path):
+def test_frequency_step_settles_within_one_cycle(capsys, tmp_path):
     step_time = 10e-6
     record = tuner_record(tmp_path, freq_changes=[(step_time, 5.0e6)], base_freq=4.6e6, lock_edges=[(12e-6, 1)])
     code, figures, _ = tuner(capsys, record)
 
     assert code == 0
     assert figures["settled"] == 1
-    assert step_time <= figures["freq_settle_us"] * 1e-6 <= step_time + WINDOW
+    assert step_time - 1 / 4.6e6 <= figures["freq_settle_us"] * 1e-6 <= step_time + 1 / FREF
     assert figures["settle_us"] == figures["freq_settle_us"]
     assert figures["f_end_mhz"] == pytest.approx(5.0, rel=5e-4)
     assert figures["amp_mvpp"] == pytest.approx(2 * AMP * 1e3, rel=0.01)
@@ -104,8 +103,55 @@ def test_settle_time_follows_the_last_excursion(capsys, tmp_path, early, late):
 
     assert code == 0
     assert figures["settled"] == 1
-    assert 16e-6 - 0.2e-6 <= figures["freq_settle_us"] * 1e-6 <= 16e-6 + WINDOW
+    assert 16e-6 - 0.2e-6 <= figures["freq_settle_us"] * 1e-6 <= 16e-6 + 1 / FREF
     assert figures["f_end_mhz"] == pytest.approx(5.0, rel=5e-4)
+
+
+def one_cycle(start, deviation):
+    """A single cycle off the reference, from a rising edge of m1 at start."""
+    freq = FREF * (1 + deviation)
+    return [(start, freq), (start + 1 / freq, FREF)]
+
+
+def test_one_cycle_off_sets_the_settle_time(capsys, tmp_path):
+    # 1.2 % for one cycle is 0.15 % in an 8-cycle average
+    start = 100 / FREF
+    record = tuner_record(tmp_path, freq_changes=one_cycle(start, 0.012), lock_edges=[(5e-6, 1)])
+    code, figures, _ = tuner(capsys, record)
+
+    assert code == 0
+    assert figures["settled"] == 1
+    assert figures["settle_us"] * 1e-6 == pytest.approx(start + 1 / (FREF * 1.012), abs=5e-9)
+
+
+@pytest.mark.parametrize("first, second", [(-0.021, 0.011), (0.011, -0.021)])
+def test_gear_step_is_the_largest_cycle_error_after_lock(capsys, tmp_path, first, second):
+    lock_rise = 60 / FREF
+    changes = one_cycle(65 / FREF, first) + one_cycle(75 / FREF, second)
+    record = tuner_record(tmp_path, freq_changes=changes, lock_edges=[(lock_rise, 1)])
+    code, figures, _ = tuner(capsys, record)
+
+    assert code == 0
+    assert figures["gear_step_pct"] == pytest.approx(2.1, rel=0.02)
+
+
+@pytest.mark.parametrize("cycle", [55, 87])
+def test_gear_step_counts_only_the_span_after_lock(capsys, tmp_path, cycle):
+    # lock rises at cycle 60 and the span ends 25 cycles later
+    record = tuner_record(tmp_path, freq_changes=one_cycle(cycle / FREF, 0.03), lock_edges=[(60 / FREF, 1)])
+    code, figures, _ = tuner(capsys, record)
+
+    assert code == 0
+    assert figures["gear_step_pct"] < 0.01
+
+
+def test_gear_step_needs_the_whole_span(capsys, tmp_path):
+    record = tuner_record(tmp_path, lock_edges=[(27e-6, 1)], stop=30e-6)
+    code, figures, _ = tuner(capsys, record)
+
+    assert code == 0
+    assert figures["locked"] == 1
+    assert "gear_step_pct" not in figures
 
 
 def fm_record(path, deviation, rate, lock_rise, stop):

@@ -11,7 +11,7 @@ C {devices/iopin.sym} -200 -120 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -200 -160 0 0 {name=p5 lab=vss}
 C {devices/ipin.sym} -200 -200 0 0 {name=p6 lab=rst_n}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -60 0 0 {name=IN
-L=0.15
+L=16
 W=0.42
 nf=1
 mult=1
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 220 -90 0 1 {name=l1 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 180 -60 0 0 {name=l2 sig_type=std_logic lab=narrow}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -60 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {gear inverter} 260 -80 0 0 0.25 0.25 {}
+T {gear inverter, weak pull-down into XCNB: XS2 opens about 1 us after lock rises at tt, a cycle or more after the phase detector's last slice at every corner} 260 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -60 0 0 {name=IP
 L=0.15
 W=0.84
@@ -78,10 +78,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -90 0 1 {name=l13 sig_type=std_logic lab=rc1}
-C {devices/lab_pin.sym} 1440 -60 0 0 {name=l14 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1480 -30 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1440 -60 0 0 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 -30 0 1 {name=l15 sig_type=std_logic lab=rs2}
 C {devices/lab_pin.sym} 1480 -60 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {switched half of R, off in the narrow gear} 1520 -80 0 0 0.25 0.25 {}
+T {switched half of R, gated from vdd like XRN1 so that its channel charge stays put when the gear changes} 1520 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -260 0 0 {name=C10
 L=20
 W=60
@@ -334,3 +334,39 @@ C {devices/lab_pin.sym} 600 -860 0 0 {name=l70 sig_type=std_logic lab=vc}
 C {devices/lab_pin.sym} 640 -830 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 -860 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {C2, 2 pF of gate in inversion, pole near 5 MHz in the wide gear} 680 -880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -860 0 0 {name=S2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -890 0 1 {name=l73 sig_type=std_logic lab=rs2}
+C {devices/lab_pin.sym} 1020 -860 0 0 {name=l74 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1060 -830 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 -860 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {cuts XRN2 at its source in the narrow gear; it injects under 1 fC where gating XRN2 itself put about 12 fC on rc1 and moved vc by 8 mV; about 1 kOhm on} 1100 -880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -860 0 0 {name=CNB
+L=10
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -890 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1440 -860 0 0 {name=l78 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1480 -830 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -860 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {MOS capacitor of the delay} 1520 -880 0 0 0.25 0.25 {}

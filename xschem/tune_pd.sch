@@ -377,7 +377,7 @@ T {cascodes, low vdsat} 1520 -880 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -1060 0 0 {name=MLA0
 L=4
 W=24
-nf=2
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -391,26 +391,8 @@ C {devices/lab_pin.sym} 220 -1090 0 1 {name=l81 sig_type=std_logic lab=xa0}
 C {devices/lab_pin.sym} 180 -1060 0 0 {name=l82 sig_type=std_logic lab=line_a}
 C {devices/lab_pin.sym} 220 -1030 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -1060 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {two mirror units of 12/4, 96 um2 in all: the output copies half the line in the wide gear, and the line node stays near 5 pF so its pole sits near 4 MHz} 260 -1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -1060 0 0 {name=MKA1
-L=1
-W=96
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 640 -1090 0 1 {name=l85 sig_type=std_logic lab=line_a}
-C {devices/lab_pin.sym} 600 -1060 0 0 {name=l86 sig_type=std_logic lab=vcs}
-C {devices/lab_pin.sym} 640 -1030 0 1 {name=l87 sig_type=std_logic lab=xa1}
-C {devices/lab_pin.sym} 640 -1060 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {six cascodes, on in the narrow gear} 680 -1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -1060 0 0 {name=MLA1
+T {two mirror units of 12/4, 96 um2, in 2.4 um fingers like every output that copies it} 260 -1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -1060 0 0 {name=MCA
 L=4
 W=72
 nf=6
@@ -423,12 +405,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -1090 0 1 {name=l89 sig_type=std_logic lab=xa1}
-C {devices/lab_pin.sym} 1020 -1060 0 0 {name=l90 sig_type=std_logic lab=line_a}
-C {devices/lab_pin.sym} 1060 -1030 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 -1060 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {six mirror units, on in the narrow gear: the output copies an eighth} 1100 -1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -1060 0 0 {name=MKB0
+C {devices/lab_pin.sym} 640 -1090 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 -1060 0 0 {name=l86 sig_type=std_logic lab=line_a}
+C {devices/lab_pin.sym} 640 -1030 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 -1060 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {MOS capacitor, keeps line_a near 5 pF so that its pole stays near 4 MHz and filters the chopped line current} 680 -1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -1060 0 0 {name=MKB0
 L=1
 W=32
 nf=2
@@ -441,15 +423,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -1090 0 1 {name=l93 sig_type=std_logic lab=line_b}
-C {devices/lab_pin.sym} 1440 -1060 0 0 {name=l94 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1480 -1030 0 1 {name=l95 sig_type=std_logic lab=xb0}
-C {devices/lab_pin.sym} 1480 -1060 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {cascodes, low vdsat} 1520 -1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -1260 0 0 {name=MLB0
+C {devices/lab_pin.sym} 1060 -1090 0 1 {name=l89 sig_type=std_logic lab=line_b}
+C {devices/lab_pin.sym} 1020 -1060 0 0 {name=l90 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 1060 -1030 0 1 {name=l91 sig_type=std_logic lab=xb0}
+C {devices/lab_pin.sym} 1060 -1060 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {cascodes, low vdsat} 1100 -1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -1060 0 0 {name=MLB0
 L=4
 W=24
-nf=2
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -459,30 +441,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -1290 0 1 {name=l97 sig_type=std_logic lab=xb0}
-C {devices/lab_pin.sym} 180 -1260 0 0 {name=l98 sig_type=std_logic lab=line_b}
-C {devices/lab_pin.sym} 220 -1230 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 -1260 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {two mirror units} 260 -1280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -1260 0 0 {name=MKB1
-L=1
-W=96
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 640 -1290 0 1 {name=l101 sig_type=std_logic lab=line_b}
-C {devices/lab_pin.sym} 600 -1260 0 0 {name=l102 sig_type=std_logic lab=vcs}
-C {devices/lab_pin.sym} 640 -1230 0 1 {name=l103 sig_type=std_logic lab=xb1}
-C {devices/lab_pin.sym} 640 -1260 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {six cascodes, narrow gear} 680 -1280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -1260 0 0 {name=MLB1
+C {devices/lab_pin.sym} 1480 -1090 0 1 {name=l93 sig_type=std_logic lab=xb0}
+C {devices/lab_pin.sym} 1440 -1060 0 0 {name=l94 sig_type=std_logic lab=line_b}
+C {devices/lab_pin.sym} 1480 -1030 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -1060 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {two mirror units} 1520 -1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -1260 0 0 {name=MCB
 L=4
 W=72
 nf=6
@@ -495,48 +459,48 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -1290 0 1 {name=l105 sig_type=std_logic lab=xb1}
+C {devices/lab_pin.sym} 220 -1290 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 -1260 0 0 {name=l98 sig_type=std_logic lab=line_b}
+C {devices/lab_pin.sym} 220 -1230 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -1260 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {matches XMCA} 260 -1280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -1260 0 0 {name=MKM
+L=1
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -1290 0 1 {name=l101 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 600 -1260 0 0 {name=l102 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 640 -1230 0 1 {name=l103 sig_type=std_logic lab=xm}
+C {devices/lab_pin.sym} 640 -1260 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {cascode, holds the unit at the diode's vds} 680 -1280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -1260 0 0 {name=MMB
+L=4
+W=9.6
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -1290 0 1 {name=l105 sig_type=std_logic lab=xm}
 C {devices/lab_pin.sym} 1020 -1260 0 0 {name=l106 sig_type=std_logic lab=line_b}
 C {devices/lab_pin.sym} 1060 -1230 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 -1260 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {six mirror units, narrow gear} 1100 -1280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -1260 0 0 {name=MKM
-L=1
-W=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -1290 0 1 {name=l109 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1440 -1260 0 0 {name=l110 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1480 -1230 0 1 {name=l111 sig_type=std_logic lab=xm}
-C {devices/lab_pin.sym} 1480 -1260 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {cascode, holds the unit at the diode's vds} 1520 -1280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -1460 0 0 {name=MMB
-L=4
-W=9.6
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 220 -1490 0 1 {name=l113 sig_type=std_logic lab=xm}
-C {devices/lab_pin.sym} 180 -1460 0 0 {name=l114 sig_type=std_logic lab=line_b}
-C {devices/lab_pin.sym} 220 -1430 0 1 {name=l115 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 -1460 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {output mirror unit, copies 0.4 of line_b} 260 -1480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -1460 0 0 {name=MPD
+T {copies 0.4 of line_b into the pfet mirror in both gears, in the 2.4 um fingers of the nfet output so that the two sides match} 1100 -1280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -1260 0 0 {name=MPD
 L=2
 W=20
 nf=4
@@ -549,15 +513,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -1430 0 1 {name=l117 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 600 -1460 0 0 {name=l118 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 640 -1490 0 1 {name=l119 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 640 -1460 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {W/L 10 keeps vdsat near 0.1 V, L=2 keeps its gate near 1 pF so the pole stays above 5 MHz} 680 -1480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -1460 0 0 {name=MPO
+C {devices/lab_pin.sym} 1480 -1230 0 1 {name=l109 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1440 -1260 0 0 {name=l110 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1480 -1290 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 -1260 0 1 {name=l112 sig_type=std_logic lab=vdd}
+T {W/L 10 keeps vdsat near 0.1 V, L=2 keeps its gate near 1 pF so the pole stays above 5 MHz} 1520 -1280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -1460 0 0 {name=MPO
 L=2
-W=20
-nf=4
+W=5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -567,14 +531,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -1430 0 1 {name=l121 sig_type=std_logic lab=vc}
-C {devices/lab_pin.sym} 1020 -1460 0 0 {name=l122 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1060 -1490 0 1 {name=l123 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1060 -1460 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {sources line_b into vc; average I(vc) = Kpd cos(phi), phi = lead of m_p-m_n over clk} 1100 -1480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -1460 0 0 {name=MKO
+C {devices/lab_pin.sym} 220 -1430 0 1 {name=l113 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 180 -1460 0 0 {name=l114 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 220 -1490 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 -1460 0 1 {name=l116 sig_type=std_logic lab=vdd}
+T {quarter of the pfet output, always into vc; I(vc) = Kpd cos(phi), phi = lead of m_p-m_n over clk} 260 -1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -1460 0 0 {name=MKO
 L=1
-W=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -585,14 +549,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -1490 0 1 {name=l125 sig_type=std_logic lab=vc}
-C {devices/lab_pin.sym} 1440 -1460 0 0 {name=l126 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1480 -1430 0 1 {name=l127 sig_type=std_logic lab=xo}
-C {devices/lab_pin.sym} 1480 -1460 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {cascode, saturated down to vc 0.4 V} 1520 -1480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -1660 0 0 {name=MOA
+C {devices/lab_pin.sym} 640 -1490 0 1 {name=l117 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 600 -1460 0 0 {name=l118 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 640 -1430 0 1 {name=l119 sig_type=std_logic lab=xo}
+C {devices/lab_pin.sym} 640 -1460 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {cascode, saturated down to vc 0.4 V} 680 -1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -1460 0 0 {name=MOA
 L=4
-W=9.6
+W=2.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -603,12 +567,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -1690 0 1 {name=l129 sig_type=std_logic lab=xo}
-C {devices/lab_pin.sym} 180 -1660 0 0 {name=l130 sig_type=std_logic lab=line_a}
-C {devices/lab_pin.sym} 220 -1630 0 1 {name=l131 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 -1660 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {output mirror unit, 9.6/4 against two 12/4 diodes: the wide gear delivers 0.4 of the line, about 1.8 uA/rad at ss and 100 C, so the wide crossover stays near 500 kHz with 50 degrees; its mismatch is not chopped, about 0.1 uA sigma} 260 -1680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -1660 0 0 {name=MI1
+C {devices/lab_pin.sym} 1060 -1490 0 1 {name=l121 sig_type=std_logic lab=xo}
+C {devices/lab_pin.sym} 1020 -1460 0 0 {name=l122 sig_type=std_logic lab=line_a}
+C {devices/lab_pin.sym} 1060 -1430 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 -1460 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {quarter of the nfet output, always into vc: 9.6/4 in all against two 12/4 diodes gives 0.4 of the line in the wide gear, about 1.8 uA/rad at ss and 100 C, so the wide crossover stays near 500 kHz with 50 degrees; the narrow gear keeps a quarter of it} 1100 -1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -1460 0 0 {name=MI1
 L=0.15
 W=0.42
 nf=1
@@ -621,12 +585,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -1690 0 1 {name=l133 sig_type=std_logic lab=narrow_b}
-C {devices/lab_pin.sym} 600 -1660 0 0 {name=l134 sig_type=std_logic lab=narrow}
-C {devices/lab_pin.sym} 640 -1630 0 1 {name=l135 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 640 -1660 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {gear inverter, minimum size} 680 -1680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -1660 0 0 {name=MI2
+C {devices/lab_pin.sym} 1480 -1490 0 1 {name=l125 sig_type=std_logic lab=narrow_b}
+C {devices/lab_pin.sym} 1440 -1460 0 0 {name=l126 sig_type=std_logic lab=narrow}
+C {devices/lab_pin.sym} 1480 -1430 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -1460 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {gear inverter, minimum size} 1520 -1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -1660 0 0 {name=MI2
 L=0.15
 W=0.84
 nf=1
@@ -639,12 +603,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -1630 0 1 {name=l137 sig_type=std_logic lab=narrow_b}
-C {devices/lab_pin.sym} 1020 -1660 0 0 {name=l138 sig_type=std_logic lab=narrow}
-C {devices/lab_pin.sym} 1060 -1690 0 1 {name=l139 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1060 -1660 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {gear inverter} 1100 -1680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -1660 0 0 {name=MG1
+C {devices/lab_pin.sym} 220 -1630 0 1 {name=l129 sig_type=std_logic lab=narrow_b}
+C {devices/lab_pin.sym} 180 -1660 0 0 {name=l130 sig_type=std_logic lab=narrow}
+C {devices/lab_pin.sym} 220 -1690 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 -1660 0 1 {name=l132 sig_type=std_logic lab=vdd}
+T {gear inverter} 260 -1680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -1660 0 0 {name=MINV
 L=0.15
 W=0.42
 nf=1
@@ -657,48 +621,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -1690 0 1 {name=l141 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 1440 -1660 0 0 {name=l142 sig_type=std_logic lab=narrow}
-C {devices/lab_pin.sym} 1480 -1630 0 1 {name=l143 sig_type=std_logic lab=vcs}
-C {devices/lab_pin.sym} 1480 -1660 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {passes the cascode bias in the narrow gear} 1520 -1680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -1860 0 0 {name=MG2
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 220 -1890 0 1 {name=l145 sig_type=std_logic lab=vcs}
-C {devices/lab_pin.sym} 180 -1860 0 0 {name=l146 sig_type=std_logic lab=narrow_b}
-C {devices/lab_pin.sym} 220 -1830 0 1 {name=l147 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 -1860 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {turns the extra cascodes off in the wide gear} 260 -1880 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -2060 0 0 {name=MINV
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 220 -2090 0 1 {name=l300 sig_type=std_logic lab=pd_reset}
-C {devices/lab_pin.sym} 180 -2060 0 0 {name=l301 sig_type=std_logic lab=rst_n}
-C {devices/lab_pin.sym} 220 -2030 0 1 {name=l302 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 -2060 0 1 {name=l303 sig_type=std_logic lab=vss}
-T {reset inverter} 260 -2080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -2060 0 0 {name=MINVP
+C {devices/lab_pin.sym} 640 -1690 0 1 {name=l133 sig_type=std_logic lab=pd_reset}
+C {devices/lab_pin.sym} 600 -1660 0 0 {name=l134 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} 640 -1630 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 -1660 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {reset inverter} 680 -1680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -1660 0 0 {name=MINVP
 L=0.15
 W=1
 nf=1
@@ -711,12 +639,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -2090 0 1 {name=l304 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 600 -2060 0 0 {name=l305 sig_type=std_logic lab=rst_n}
-C {devices/lab_pin.sym} 640 -2030 0 1 {name=l306 sig_type=std_logic lab=pd_reset}
-C {devices/lab_pin.sym} 640 -2060 0 1 {name=l307 sig_type=std_logic lab=vdd}
-T {reset inverter} 680 -2080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -2060 0 0 {name=MOFF
+C {devices/lab_pin.sym} 1060 -1630 0 1 {name=l137 sig_type=std_logic lab=pd_reset}
+C {devices/lab_pin.sym} 1020 -1660 0 0 {name=l138 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} 1060 -1690 0 1 {name=l139 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1060 -1660 0 1 {name=l140 sig_type=std_logic lab=vdd}
+T {reset inverter} 1100 -1680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -1660 0 0 {name=MOFF
 L=0.15
 W=1
 nf=1
@@ -729,8 +657,638 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -2090 0 1 {name=l308 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 1020 -2060 0 0 {name=l309 sig_type=std_logic lab=pd_reset}
-C {devices/lab_pin.sym} 1060 -2030 0 1 {name=l310 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 -2060 0 1 {name=l311 sig_type=std_logic lab=vss}
-T {shorts the bias diode in reset, so no current reaches vc while the clamp presets it} 1100 -2080 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1480 -1690 0 1 {name=l141 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1440 -1660 0 0 {name=l142 sig_type=std_logic lab=pd_reset}
+C {devices/lab_pin.sym} 1480 -1630 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -1660 0 1 {name=l144 sig_type=std_logic lab=vss}
+T {shorts the bias diode in reset, so no current reaches vc while the clamp presets it} 1520 -1680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -1860 0 0 {name=MWN2
+L=16
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -1890 0 1 {name=l145 sig_type=std_logic lab=gs2}
+C {devices/lab_pin.sym} 180 -1860 0 0 {name=l146 sig_type=std_logic lab=narrow}
+C {devices/lab_pin.sym} 220 -1830 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -1860 0 1 {name=l148 sig_type=std_logic lab=vss}
+T {weak pull-down, about 0.3 us at tt into the capacitor below} 260 -1880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -1860 0 0 {name=MWP2
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -1830 0 1 {name=l149 sig_type=std_logic lab=gs2}
+C {devices/lab_pin.sym} 600 -1860 0 0 {name=l150 sig_type=std_logic lab=narrow}
+C {devices/lab_pin.sym} 640 -1890 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 640 -1860 0 1 {name=l152 sig_type=std_logic lab=vdd}
+T {returns at once when lock falls} 680 -1880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -1860 0 0 {name=MWC2
+L=10
+W=15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -1890 0 1 {name=l153 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 -1860 0 0 {name=l154 sig_type=std_logic lab=gs2}
+C {devices/lab_pin.sym} 1060 -1830 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 -1860 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {MOS capacitor of the delay} 1100 -1880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -1860 0 0 {name=MXN2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -1890 0 1 {name=l157 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 1440 -1860 0 0 {name=l158 sig_type=std_logic lab=gs2}
+C {devices/lab_pin.sym} 1480 -1830 0 1 {name=l159 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -1860 0 1 {name=l160 sig_type=std_logic lab=vss}
+T {delay buffer} 1520 -1880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -2060 0 0 {name=MXP2
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -2030 0 1 {name=l161 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 180 -2060 0 0 {name=l162 sig_type=std_logic lab=gs2}
+C {devices/lab_pin.sym} 220 -2090 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 -2060 0 1 {name=l164 sig_type=std_logic lab=vdd}
+T {delay buffer} 260 -2080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -2060 0 0 {name=MYN2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -2090 0 1 {name=l165 sig_type=std_logic lab=gb2}
+C {devices/lab_pin.sym} 600 -2060 0 0 {name=l166 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 640 -2030 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 -2060 0 1 {name=l168 sig_type=std_logic lab=vss}
+T {delay buffer} 680 -2080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -2060 0 0 {name=MYP2
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -2030 0 1 {name=l169 sig_type=std_logic lab=gb2}
+C {devices/lab_pin.sym} 1020 -2060 0 0 {name=l170 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 1060 -2090 0 1 {name=l171 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1060 -2060 0 1 {name=l172 sig_type=std_logic lab=vdd}
+T {delay buffer} 1100 -2080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -2060 0 0 {name=MWN3
+L=16
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -2090 0 1 {name=l173 sig_type=std_logic lab=gs3}
+C {devices/lab_pin.sym} 1440 -2060 0 0 {name=l174 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 1480 -2030 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -2060 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {weak pull-down, as XMWN2} 1520 -2080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -2260 0 0 {name=MWP3
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -2230 0 1 {name=l177 sig_type=std_logic lab=gs3}
+C {devices/lab_pin.sym} 180 -2260 0 0 {name=l178 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 220 -2290 0 1 {name=l179 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 -2260 0 1 {name=l180 sig_type=std_logic lab=vdd}
+T {returns at once when lock falls} 260 -2280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -2260 0 0 {name=MWC3
+L=10
+W=15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -2290 0 1 {name=l181 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 -2260 0 0 {name=l182 sig_type=std_logic lab=gs3}
+C {devices/lab_pin.sym} 640 -2230 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 -2260 0 1 {name=l184 sig_type=std_logic lab=vss}
+T {MOS capacitor of the delay} 680 -2280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -2260 0 0 {name=MXN3
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -2290 0 1 {name=l185 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 1020 -2260 0 0 {name=l186 sig_type=std_logic lab=gs3}
+C {devices/lab_pin.sym} 1060 -2230 0 1 {name=l187 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 -2260 0 1 {name=l188 sig_type=std_logic lab=vss}
+T {delay buffer} 1100 -2280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -2260 0 0 {name=MXP3
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -2230 0 1 {name=l189 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 1440 -2260 0 0 {name=l190 sig_type=std_logic lab=gs3}
+C {devices/lab_pin.sym} 1480 -2290 0 1 {name=l191 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 -2260 0 1 {name=l192 sig_type=std_logic lab=vdd}
+T {delay buffer} 1520 -2280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -2460 0 0 {name=MYN3
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -2490 0 1 {name=l193 sig_type=std_logic lab=gb3}
+C {devices/lab_pin.sym} 180 -2460 0 0 {name=l194 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 220 -2430 0 1 {name=l195 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -2460 0 1 {name=l196 sig_type=std_logic lab=vss}
+T {delay buffer} 260 -2480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -2460 0 0 {name=MYP3
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -2430 0 1 {name=l197 sig_type=std_logic lab=gb3}
+C {devices/lab_pin.sym} 600 -2460 0 0 {name=l198 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 640 -2490 0 1 {name=l199 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 640 -2460 0 1 {name=l200 sig_type=std_logic lab=vdd}
+T {delay buffer} 680 -2480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -2460 0 0 {name=MPO1
+L=2
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -2430 0 1 {name=l201 sig_type=std_logic lab=po1}
+C {devices/lab_pin.sym} 1020 -2460 0 0 {name=l202 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1060 -2490 0 1 {name=l203 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1060 -2460 0 1 {name=l204 sig_type=std_logic lab=vdd}
+T {a quarter of the pfet output, steered; the three quarters switch one after another, about 0.3 us apart at tt, so that each moves the frequency of a different cycle} 1100 -2480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -2460 0 0 {name=MSP1
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -2430 0 1 {name=l205 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 1440 -2460 0 0 {name=l206 sig_type=std_logic lab=narrow}
+C {devices/lab_pin.sym} 1480 -2490 0 1 {name=l207 sig_type=std_logic lab=po1}
+C {devices/lab_pin.sym} 1480 -2460 0 1 {name=l208 sig_type=std_logic lab=vdd}
+T {into vc in the wide gear} 1520 -2480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -2660 0 0 {name=MDP1
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -2630 0 1 {name=l209 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 -2660 0 0 {name=l210 sig_type=std_logic lab=narrow_b}
+C {devices/lab_pin.sym} 220 -2690 0 1 {name=l211 sig_type=std_logic lab=po1}
+C {devices/lab_pin.sym} 220 -2660 0 1 {name=l212 sig_type=std_logic lab=vdd}
+T {to vss in the narrow gear} 260 -2680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -2660 0 0 {name=MOA1
+L=4
+W=2.4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -2690 0 1 {name=l213 sig_type=std_logic lab=xo1}
+C {devices/lab_pin.sym} 600 -2660 0 0 {name=l214 sig_type=std_logic lab=line_a}
+C {devices/lab_pin.sym} 640 -2630 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 -2660 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {a quarter of the nfet output, steered} 680 -2680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -2660 0 0 {name=MKO1
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -2690 0 1 {name=l217 sig_type=std_logic lab=no1}
+C {devices/lab_pin.sym} 1020 -2660 0 0 {name=l218 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 1060 -2630 0 1 {name=l219 sig_type=std_logic lab=xo1}
+C {devices/lab_pin.sym} 1060 -2660 0 1 {name=l220 sig_type=std_logic lab=vss}
+T {cascode} 1100 -2680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -2660 0 0 {name=MSN1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -2690 0 1 {name=l221 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 1440 -2660 0 0 {name=l222 sig_type=std_logic lab=narrow_b}
+C {devices/lab_pin.sym} 1480 -2630 0 1 {name=l223 sig_type=std_logic lab=no1}
+C {devices/lab_pin.sym} 1480 -2660 0 1 {name=l224 sig_type=std_logic lab=vss}
+T {into vc in the wide gear; saturated, it holds its source near vdd less a threshold in either gear} 1520 -2680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -2860 0 0 {name=MDN1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -2890 0 1 {name=l225 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 180 -2860 0 0 {name=l226 sig_type=std_logic lab=narrow}
+C {devices/lab_pin.sym} 220 -2830 0 1 {name=l227 sig_type=std_logic lab=no1}
+C {devices/lab_pin.sym} 220 -2860 0 1 {name=l228 sig_type=std_logic lab=vss}
+T {to vdd in the narrow gear} 260 -2880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -2860 0 0 {name=MPO2
+L=2
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -2830 0 1 {name=l229 sig_type=std_logic lab=po2}
+C {devices/lab_pin.sym} 600 -2860 0 0 {name=l230 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 640 -2890 0 1 {name=l231 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 640 -2860 0 1 {name=l232 sig_type=std_logic lab=vdd}
+T {a quarter of the pfet output, steered} 680 -2880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -2860 0 0 {name=MSP2
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -2830 0 1 {name=l233 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 1020 -2860 0 0 {name=l234 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 1060 -2890 0 1 {name=l235 sig_type=std_logic lab=po2}
+C {devices/lab_pin.sym} 1060 -2860 0 1 {name=l236 sig_type=std_logic lab=vdd}
+T {steering switch} 1100 -2880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -2860 0 0 {name=MDP2
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -2830 0 1 {name=l237 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1440 -2860 0 0 {name=l238 sig_type=std_logic lab=gb2}
+C {devices/lab_pin.sym} 1480 -2890 0 1 {name=l239 sig_type=std_logic lab=po2}
+C {devices/lab_pin.sym} 1480 -2860 0 1 {name=l240 sig_type=std_logic lab=vdd}
+T {steering switch} 1520 -2880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -3060 0 0 {name=MOA2
+L=4
+W=2.4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -3090 0 1 {name=l241 sig_type=std_logic lab=xo2}
+C {devices/lab_pin.sym} 180 -3060 0 0 {name=l242 sig_type=std_logic lab=line_a}
+C {devices/lab_pin.sym} 220 -3030 0 1 {name=l243 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -3060 0 1 {name=l244 sig_type=std_logic lab=vss}
+T {a quarter of the nfet output, steered} 260 -3080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -3060 0 0 {name=MKO2
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -3090 0 1 {name=l245 sig_type=std_logic lab=no2}
+C {devices/lab_pin.sym} 600 -3060 0 0 {name=l246 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 640 -3030 0 1 {name=l247 sig_type=std_logic lab=xo2}
+C {devices/lab_pin.sym} 640 -3060 0 1 {name=l248 sig_type=std_logic lab=vss}
+T {cascode} 680 -3080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -3060 0 0 {name=MSN2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -3090 0 1 {name=l249 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 1020 -3060 0 0 {name=l250 sig_type=std_logic lab=gb2}
+C {devices/lab_pin.sym} 1060 -3030 0 1 {name=l251 sig_type=std_logic lab=no2}
+C {devices/lab_pin.sym} 1060 -3060 0 1 {name=l252 sig_type=std_logic lab=vss}
+T {steering switch} 1100 -3080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -3060 0 0 {name=MDN2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -3090 0 1 {name=l253 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1440 -3060 0 0 {name=l254 sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 1480 -3030 0 1 {name=l255 sig_type=std_logic lab=no2}
+C {devices/lab_pin.sym} 1480 -3060 0 1 {name=l256 sig_type=std_logic lab=vss}
+T {steering switch} 1520 -3080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -3260 0 0 {name=MPO3
+L=2
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -3230 0 1 {name=l257 sig_type=std_logic lab=po3}
+C {devices/lab_pin.sym} 180 -3260 0 0 {name=l258 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 220 -3290 0 1 {name=l259 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 -3260 0 1 {name=l260 sig_type=std_logic lab=vdd}
+T {a quarter of the pfet output, steered} 260 -3280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -3260 0 0 {name=MSP3
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -3230 0 1 {name=l261 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 600 -3260 0 0 {name=l262 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 640 -3290 0 1 {name=l263 sig_type=std_logic lab=po3}
+C {devices/lab_pin.sym} 640 -3260 0 1 {name=l264 sig_type=std_logic lab=vdd}
+T {steering switch} 680 -3280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -3260 0 0 {name=MDP3
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -3230 0 1 {name=l265 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 -3260 0 0 {name=l266 sig_type=std_logic lab=gb3}
+C {devices/lab_pin.sym} 1060 -3290 0 1 {name=l267 sig_type=std_logic lab=po3}
+C {devices/lab_pin.sym} 1060 -3260 0 1 {name=l268 sig_type=std_logic lab=vdd}
+T {steering switch} 1100 -3280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -3260 0 0 {name=MOA3
+L=4
+W=2.4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -3290 0 1 {name=l269 sig_type=std_logic lab=xo3}
+C {devices/lab_pin.sym} 1440 -3260 0 0 {name=l270 sig_type=std_logic lab=line_a}
+C {devices/lab_pin.sym} 1480 -3230 0 1 {name=l271 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -3260 0 1 {name=l272 sig_type=std_logic lab=vss}
+T {a quarter of the nfet output, steered} 1520 -3280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -3460 0 0 {name=MKO3
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 -3490 0 1 {name=l273 sig_type=std_logic lab=no3}
+C {devices/lab_pin.sym} 180 -3460 0 0 {name=l274 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 220 -3430 0 1 {name=l275 sig_type=std_logic lab=xo3}
+C {devices/lab_pin.sym} 220 -3460 0 1 {name=l276 sig_type=std_logic lab=vss}
+T {cascode} 260 -3480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -3460 0 0 {name=MSN3
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -3490 0 1 {name=l277 sig_type=std_logic lab=vc}
+C {devices/lab_pin.sym} 600 -3460 0 0 {name=l278 sig_type=std_logic lab=gb3}
+C {devices/lab_pin.sym} 640 -3430 0 1 {name=l279 sig_type=std_logic lab=no3}
+C {devices/lab_pin.sym} 640 -3460 0 1 {name=l280 sig_type=std_logic lab=vss}
+T {steering switch} 680 -3480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -3460 0 0 {name=MDN3
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -3490 0 1 {name=l281 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 -3460 0 0 {name=l282 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 1060 -3430 0 1 {name=l283 sig_type=std_logic lab=no3}
+C {devices/lab_pin.sym} 1060 -3460 0 1 {name=l284 sig_type=std_logic lab=vss}
+T {steering switch} 1100 -3480 0 0 0.25 0.25 {}

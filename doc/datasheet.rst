@@ -55,11 +55,11 @@ Ports
    * - ``rst_n``
      - input
      - host reset; low holds the loop filters and the Q integrator at their presets and
-       resets the lock detector
+       resets the lock detector; held low for at least 2 us after ``vdd`` reaches 1.60 V
    * - ``vcm``
      - output
      - common-mode reference for the channels' inputs, 1.01 to 1.12 V over the five corners
-       (slave bench, ``vcm_v``, extracted unit, CI of 3a7c911)
+       (slave bench, ``vcm_v``, extracted unit, CI of ecaacea)
    * - ``vtn``, ``vqn``
      - output
      - gm and Q tuning buses, gate loads only
@@ -133,14 +133,20 @@ Use
 ---
 
 The host sources 10 uA into ``ibias``, drives ``clk_ref`` and the 230 mVpp square at the
-channel's tuning frequency, and holds ``rst_n`` low until the supply has settled. The square's
-amplitude sets the master's: its RMS equals the oscillator's at lock. After release the
-frequency settles and ``lock`` rises after two windows of 64 reference cycles within one count
-(times under Performance). A channel built from
-``tune_unit`` takes ``vtn`` and ``vqn`` on its gates and ``vcm`` as its input common mode. Its
+channel's tuning frequency, and holds ``rst_n`` low for at least 2 us after ``vdd`` has reached
+1.60 V, because the presets of ``vc`` and of the Q integrator settle only in reset. With the
+supply ramped in 10 ns, a 2 us reset meets ``settle_5m0`` and ``function`` at every corner where
+they are met with the bench's longer reset (rows ``short_reset`` and ``short_reset_function``,
+CI on a clean clone of ecaacea). A 1.5 us reset also locked at every corner, a 1.25 us reset
+left the master unlocked at ss_cold and ss_hot_hi, and a 1 us reset at every corner (tuner
+bench under ``signoff sim``, on this circuit with a shorter delay on the filter's gear switch,
+which acts only once ``lock`` rises). The square's amplitude sets the master's: its RMS equals
+the oscillator's at lock. After release the frequency settles and ``lock`` rises after two
+windows of 64 reference cycles within one count (times under Performance). A channel built
+from ``tune_unit`` takes ``vtn`` and ``vqn`` on its gates and ``vcm`` as its input common mode. Its
 unity-gain frequency then follows the reference in the ratio of its capacitors to the master's,
 a few per cent low at small signal, because the units' gm is lower there than at the master's
-325 mVpp (the slave's -90 degree frequency under Performance, 1.9 to 4.7 % below 5 MHz). The
+325 mVpp (the slave's -90 degree frequency under Performance, 1.9 to 4.6 % below 5 MHz). The
 slave's -3 dB point lies on 5 MHz only because its Q is set to 0.72 to 0.74, so a channel that
 cannot take up this error in its Q sits up to about 5 % low. Each channel's bus load adds to
 the 150 fF of wiring that the benches place on ``vtn`` and ``vqn``.
@@ -151,13 +157,12 @@ Performance
 -----------
 
 Every row of the specification at every corner, from ``signoff run signoff/brotune.toml`` in
-CI on a clean clone of commit 3a7c911 (``make test``). Transistor rows use the extracted
+CI on a clean clone of commit ecaacea (``make test``). Transistor rows use the extracted
 ``tune_unit`` (Magic layout, capacitance only, fingers folded) in master and slave and every
-other cell from its schematic; ``sch`` marks a figure from schematic cells alone, ``model``
-one from the model bench. The tuner runs from power-up with discharged loop filters and reset
-released at 3 us. The model rows come from ``signoff sim signoff/brotune.toml model`` at each
-corner on the model with the units' input common mode, which came after 3a7c911. Rows marked
-*open* stand in ``signoff/pending`` with their reasons.
+other cell from its schematic; ``model`` marks a figure from the model bench. The tuner runs
+from power-up with discharged loop filters and reset released at 3 us, and reads the
+frequency over each cycle of ``m1``. Rows marked *open* stand in ``signoff/pending`` with
+their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -171,32 +176,32 @@ corner on the model with the units' input common mode, which came after 3a7c911.
      - ff_cold
    * - ``settle_5m0`` (us, 5 MHz, extracted)
      - at most 40
-     - 7.2
-     - 12.3
-     - 10.0
-     - 56.4 (*open*)
-     - 7.9
+     - 6.6
+     - 11.8
+     - 12.8
+     - 41.2 (*open*)
+     - 8.2
    * - ``lock_4m5_5m5`` (us, 4.5 / 5.5 MHz, extracted)
      - at most 80
-     - 9.1 / 9.8
-     - 13.3 / 18.9
-     - 11.3 / 45.4
-     - 14.2 / no lock (*open*)
-     - 10.2 / 7.4
+     - 7.3 / 9.4
+     - 15.9 / 18.3
+     - 9.7 / 33.4
+     - 11.5 / no lock (*open*)
+     - 9.1 / 8.7
    * - ``amplitude`` (mVpp, extracted)
      - 308.75 to 341.25
-     - 333.2
-     - 318.7
-     - 327.4
-     - 357.2 (*open*)
-     - 338.0
+     - 332.8
+     - 318.8
+     - 327.8
+     - 355.4 (*open*)
+     - 338.6
    * - ``slave_fc`` (% off 5 MHz, -3 dB point in MHz, extracted)
      - at most 3
-     - 0.84 (4.958)
-     - 1.63 (5.082)
-     - 1.19 (5.060)
-     - 0.14 (5.007)
-     - 0.37 (4.981)
+     - 0.90 (4.955)
+     - 1.80 (5.090)
+     - 1.15 (5.057)
+     - 0.19 (5.009)
+     - 0.35 (4.983)
    * - ``slave_q`` (extracted)
      - 0.6364 to 0.7778
      - 0.732
@@ -206,24 +211,24 @@ corner on the model with the units' input common mode, which came after 3a7c911.
      - 0.742
    * - ``slave_fc_sigma`` (%, 20 samples, extracted)
      - at most 1
-     - 3.24 over 19 samples (*open*)
-     -
-     -
-     -
-     -
-   * - ``supply_current`` (mA, extracted)
+     - 2.78 over 18 samples (*open*)
+     - 
+     - 
+     - 
+     - 
+   * - ``supply_current`` (mA, extracted, with the slave's load unit)
      - at most 3.5
-     - 1.152
-     - 1.089
-     - 1.144
-     - 1.206
-     - 1.165
+     - 1.158
+     - 1.094
+     - 1.150
+     - 1.209
+     - 1.171
    * - ``function_tt``, ``function`` (locked at 5 MHz, extracted)
      - locked
      - yes
      - yes
      - yes
-     - yes (at 81.7 us)
+     - yes (at 68.9 us)
      - yes
    * - ``cmfb_phase_margin`` (deg, extracted)
      - at least 45
@@ -234,11 +239,11 @@ corner on the model with the units' input common mode, which came after 3a7c911.
      - 62.9
    * - ``pll_phase_margin`` (deg, lower gear, model)
      - at least 45
-     - 57.6
-     - 53.8
-     - 52.9
-     - 60.1
-     - 55.7
+     - 57.5
+     - 53.6
+     - 52.8
+     - 60.2
+     - 56.0
    * - ``amp_phase_margin`` (deg, model)
      - at least 45
      - 62.2
@@ -248,36 +253,67 @@ corner on the model with the units' input common mode, which came after 3a7c911.
      - 55.7
    * - ``model_vc`` (%, model against extracted)
      - at most 5
-     - 1.28
-     - 0.62
-     - 0.88
-     - 1.27
-     - 3.45
+     - 1.30
+     - 0.61
+     - 0.86
+     - 1.31
+     - 3.47
    * - ``model_hd3`` (dBc, model, stretch)
      - below -40
-     - -56.0
-     - -57.8
+     - -55.9
+     - -58.3
      - -59.2
      - -59.9
-     - -48.7
+     - -48.6
    * - ``freq_pp`` (%, 4.5 / 5.0 / 5.5 MHz, extracted, project row)
      - at most 0.2
-     - 0.023 / 0.128 / 0.025
-     - 0.031 / 0.117 / 0.023
-     - 0.036 / 0.103 / 0.019
-     - 0.032 / none / none (*open*)
-     - 0.026 / 0.144 / 0.018
+     - 0.041 / 0.075 / 0.019
+     - 0.040 / 0.097 / 0.020
+     - 0.031 / 0.100 / 0.023
+     - 0.041 / 0.133 / none (*open*)
+     - 0.045 / 0.080 / 0.030
+   * - ``gear_step`` (%, 4.5 / 5.0 / 5.5 MHz, extracted, project row)
+     - at most 0.5
+     - 0.17 / 0.29 / 0.09
+     - 0.15 / 0.25 / 0.21
+     - 0.10 / 0.27 / 0.07
+     - 0.08 / 0.21 / none (*open*)
+     - 0.14 / 0.40 / 0.18
+   * - ``short_reset`` (us, 5 MHz, extracted, project row)
+     - at most 40
+     - 6.2
+     - 20.0
+     - 9.6
+     - 41.1 (*open*)
+     - 6.3
+   * - ``short_reset_function`` (extracted, project row)
+     - locked
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
    * - ``load_m2_m1``, ``load_s1_m1``, ``load_s2_m2`` (fF, extracted, project rows)
      - 20, 10, 100
      - -1.2, +1.3, +95.0
      - +2.7, +4.8, +89.3
-     - +8.1, +9.3, +93.8
-     - +9.6, +10.7 (*open*), +94.5
+     - +8.2, +9.4, +93.8
+     - +9.7, +10.8 (*open*), +94.5
      - -10.7, -7.3, +96.5
 
-The supply current leaves out the lock detector, which runs as co-simulated logic. Its power
-from the flow is 22.0 uW at tt with both clocks at 5 MHz (about 12 uA at 1.8 V), which brings
-the typical supply current to 1.164 mA. The lock detector's rows, which no corner bears on,
+``gear_step`` is the largest frequency error of a single cycle over the 5 us after ``lock``
+rose. ``short_reset`` and ``short_reset_function`` run the tuner with the supply ramped in
+10 ns and ``rst_n`` released 2 us after it reached 1.60 V (see Use). The amplitude misses at
+1.98 V and 100 C with every process, not at ss alone: the tuner bench at 5 MHz, outside CI,
+reads 361.6 mVpp with typical and 370.6 mVpp with fast transistors (R and C low) at that supply
+and temperature, against 355.4 mVpp at ss_hot_hi, while 318.8 to 338.6 mVpp at the other four
+corners.
+
+The supply current includes the one unit that loads the slave's output, which the tuner bench
+powers from the IP's supply; with that unit on a supply of its own the IP draws 0.979 mA at tt
+(tuner bench at 5 MHz, outside CI). It leaves out the lock detector, which runs as co-simulated
+logic. Its power from the flow is 22.0 uW at tt with both clocks at 5 MHz (about 12 uA at
+1.8 V), which brings the typical supply current to 1.170 mA. The lock detector's rows, which no corner bears on,
 are met: ``logic_bench`` 0 failures, ``logic_reset`` 0 unknown outputs, ``flow_violations``
 0, ``flow_setup`` 44.687 ns and ``flow_hold`` 0.092 ns (worst of the slow and fast corners with
 a 5 % derate). The planted faults are caught: ``cmfb_sense_inverted`` by
@@ -298,15 +334,15 @@ Other tuner figures of the same run:
    * - ``lock`` rising at 4.5 / 5.0 / 5.5 MHz (us)
      - 33.4 / 30.5 / 39.5
      - 47.7 / 43.3 / 39.5
-     - 47.7 / 43.3 / 62.8
-     - 47.7 / 81.7 / none
-     - 33.4 / 30.5 / 27.9
+     - 47.7 / 43.3 / 51.2
+     - 47.7 / 68.9 / none
+     - 33.4 / 30.5 / 39.5
    * - start-up peak at 4.5 / 5.0 / 5.5 MHz (mVpp)
-     - 423 / 453 / 507
-     - 425 / 481 / 540
-     - 482 / 498 / 529
-     - 560 / 511 / 517
-     - 428 / 383 / 426
+     - 424 / 456 / 491
+     - 450 / 425 / 544
+     - 443 / 510 / 489
+     - 556 / 509 / 515
+     - 406 / 394 / 439
    * - ``vc`` preset error at release (mV)
      - 0.7
      - -4.3
@@ -314,17 +350,17 @@ Other tuner figures of the same run:
      - 3.2
      - 1.9
    * - slave -90 degree frequency (MHz) and DC gain
-     - 4.802, 1.595
-     - 4.855, 1.480
-     - 4.890, 1.448
-     - 4.905, 1.541
-     - 4.767, 1.814
+     - 4.800, 1.595
+     - 4.862, 1.480
+     - 4.889, 1.448
+     - 4.907, 1.541
+     - 4.768, 1.814
    * - ``vtn`` ripple at lock (mV peak-to-peak, and as a share of f_u)
-     - 1.20, 0.51 %
-     - 0.99, 0.46 %
-     - 0.75, 0.16 %
-     - 0.81, 0.18 %
-     - 1.58, 1.05 %
+     - 0.88, 0.38 %
+     - 0.76, 0.35 %
+     - 0.45, 0.10 %
+     - 0.66, 0.15 %
+     - 1.34, 0.89 %
    * - ``vcm`` at lock (V)
      - 1.054
      - 1.065
@@ -337,16 +373,20 @@ the table):
 
 .. image:: tuner_corners.png
 
-At tt, ss_cold, ss_hot and ff_cold the frequency is inside 0.5 % within 12.3 us at 5 MHz and
-stays within 0.15 % after ``lock``. The amplitude overshoots to 383 to 498 mVpp, is pulled back
-by the fast path and then the PI loop, and settles from above over 20 to 30 us with no ringing.
-At ss_cold the oscillation starts about 4 us later than at the other corners. ss_hot with
-5.5 MHz, the longest pull-in of those four corners, starts 18 % low and is inside 0.5 % from
-45.4 us. At ss_hot_hi the master leaves the preset 26 % below 5 MHz. The beat note pulls it up
-slowly, with a visible ripple at the beat on both frequency and amplitude, until it pulls in
-near 50 us; the amplitude decays from 511 mVpp to a flat 357 mVpp, and ``lock`` rises at
-81.7 us. At 5.5 MHz there it starts 31 % low (3.81 MHz at 10 us) and drifts down to 3.46 MHz
-by 80 us with no lock, while at 4.5 MHz it settles at 14.2 us and holds 356.5 mVpp.
+At tt, ss_cold, ss_hot and ff_cold the frequency of every cycle is inside 0.5 % within 12.8 us
+at 5 MHz and stays there. The gear change at ``lock`` leaves no step in the frequency of a cycle
+that stands out of the cycle-to-cycle noise, which the bench's seed current sets near 0.1 % rms
+at 5 MHz and 0.02 to 0.05 % at 4.5 and 5.5 MHz; the largest error over the 5 us after ``lock``
+is 0.40 % (ff_cold, 5 MHz). The amplitude overshoots to 394 to 510 mVpp, is pulled back by the
+fast path and then the PI loop, and settles from above over 20 to 30 us with no ringing. At
+ss_cold the oscillation starts about 4 us later than at the other corners, and with 5.5 MHz,
+and after the short reset at 5 MHz, the amplitude passes through three peaks of up to 544 mVpp
+before it settles near 25 us. ss_hot with 5.5 MHz, the longest pull-in of those four corners,
+starts 17 % low and is inside 0.5 % from 33.4 us. At ss_hot_hi the master leaves the preset
+25 % below 5 MHz. The beat note pulls it up slowly, with a visible ripple at the beat on both
+frequency and amplitude, until it pulls in near 40 us; the amplitude decays from 509 mVpp to a
+flat 355 mVpp, and ``lock`` rises at 68.9 us. At 5.5 MHz there it starts 32 % low and stays 30
+to 32 % low with no lock, while at 4.5 MHz it settles at 11.5 us and holds 356.1 mVpp.
 
 The slave channel's response at the held controls of the same runs (``make slave-png``):
 
@@ -366,7 +406,7 @@ clock states and the comparator taken at 332 mVpp. ``m1`` carries the detector (
 at tt), the comparator (31 fF) and the phase detector (19 fF). ``m2`` and ``s1`` carry a dummy
 detector and 50 fF of MIM in their place, ``s2`` a dummy detector, so that each slave node
 carries its master twin's gate loads and loss at every corner. Per side, from
-the CI of 3a7c911 (extracted unit, other cells from their schematics):
+the CI of ecaacea (extracted unit, other cells from their schematics):
 
 .. list-table::
    :header-rows: 1
@@ -382,15 +422,15 @@ the CI of 3a7c911 (extracted unit, other cells from their schematics):
      - 20
      - -1.2
      - +2.7
-     - +8.1
-     - +9.6
+     - +8.2
+     - +9.7
      - -10.7
    * - ``s1`` less ``m1``
      - 10
      - +1.3
      - +4.8
-     - +9.3
-     - +10.7
+     - +9.4
+     - +10.8
      - -7.3
    * - ``s2`` less ``m2``
      - 100
@@ -402,7 +442,7 @@ the CI of 3a7c911 (extracted unit, other cells from their schematics):
 
 ``s2`` carries the B inputs of both slave units where ``m2`` carries one A input. With the
 2 um tails ``s2`` less ``m2`` rose from +81.0 to +95.0 fF at tt; the cause was not traced.
-At ss_hot_hi ``s1`` carries 10.7 fF more than ``m1`` against the bound of 10, so
+At ss_hot_hi ``s1`` carries 10.8 fF more than ``m1`` against the bound of 10, so
 ``load_s1_m1`` stands in ``signoff/pending``.
 
 Detector mismatch
@@ -422,10 +462,14 @@ cutoff's spread is each unit's output common mode, for the reason given under Op
 ``make unit-cm-mc`` takes one unit on its own bias at tt with 20 fixed seeds (schematic): its
 output common mode sits 23.2 mV above ``vcm`` on average and spreads by 5.17 mV sigma, against
 8.76 mV with 1 um mirrors. The rest of the spread comes from the fixed-load bias, the tails
-and the bias mirrors of ``tune_bias``. In CI on clean clones of 445bb68 and 3a7c911 (extracted
-unit) the slave cutoff spreads by 3.24 % sample sigma over the 19 samples that gave a value,
-the same 19 values in both runs, against 5.65 % with 1 um mirrors. Sample 2 gives no value,
-because its amplitude loop relaxes (see Detector mismatch). ``slave_fc_sigma`` stands in ``signoff/pending``; the
+and the bias mirrors of ``tune_bias``. In CI on a clean clone of ecaacea (extracted unit) the
+slave cutoff spreads by 2.78 % sample sigma over the 18 samples that gave a value, mean
+-0.25 %, -5.7 to +5.3 %, against 5.65 % with 1 um mirrors. Samples 3 and 9 give no value,
+because their amplitude loops relax (see Detector mismatch): ``vqn`` swings between 0.64 V and
+0.29 V (sample 3) or 0.42 V (sample 9) to the end of the run, so the held controls never
+settle. The phase detector's new
+devices changed the order of the mismatch draws, so these are other samples than those of
+earlier runs. ``slave_fc_sigma`` stands in ``signoff/pending``; the
 failure notes on the slave cutoff spread and on the high-gain common-mode loop give the runs
 and the three attempts.
 
@@ -439,8 +483,9 @@ run settles in 26.3 us and locks at 51.2 us, seed 1 settles in 49.4 us, and seed
 17 to 21 % low to the end of the 85 us run: the master starts beyond the wide gear's lock-in
 range there, and the beat note's pull-in current of about 0.3 uA does not overcome the
 seeds' offsets. These runs were made on the circuit of 445bb68 and not repeated. The PD's own
-offset is 0.055 uA sample sigma in the wide gear at ss_hot and 0.069 uA at tt
-(``make pd-offset-mc``, 20 seeds, schematic). The row stands in ``signoff/pending``; the
+offset is 0.069 uA sample sigma in the wide gear at ss_hot and 0.086 uA at tt
+(``make pd-offset-mc``, 20 seeds, schematic, on ecaacea; 0.055 and 0.069 uA before the outputs
+were steered). The row stands in ``signoff/pending``; the
 design-failure note on mismatch acquisition has the waveforms and the planned fix.
 
 Lock detector
@@ -475,15 +520,18 @@ extracted unit) in the same bench for its locked ``vc``. The phase margins are t
 model's linearised loops. The tuning sweep drives a unit's A input at ``vcm``, while in the
 master each A input sits at the previous unit's output common mode, 8.6 to 30.7 mV higher
 (``benches/model/unit_dc.sp``), which lowers the A pair's transconductance by 2 to 28 %; the
-model carries that factor. Its locked ``vc`` then lies 0.62 to 3.45 % from the transistors'
-(model above them at tt, ff_cold and ss_hot_hi, by 1.28, 3.45 and 1.27 %). The model does not
+model carries that factor. Its locked ``vc`` then lies 0.61 to 3.47 % from the transistors'
+(model above them at tt, ff_cold and ss_hot_hi, by 1.30, 3.47 and 1.31 %; CI of ecaacea). The model does not
 reproduce every transient: it locks at 43.3 us at tt where the transistors do at 30.5 us, and
 its locked amplitude at ss_cold is 478 mVpp against the transistors' 319, because its fast
-path's trip and filter are design values, not fitted. Its long records are make targets. ``make model-spectrum`` (tt, 952 us after lock): third
+path's trip and filter are design values, not fitted. Its long records are make targets, run
+on the circuit before the phase detector's outputs were steered; the block benches that the
+model is fitted to have moved by less than 1.3 % since (phase detector gain and filter
+resistance, ``make loop-budget``). ``make model-spectrum`` (tt, 952 us after lock): third
 harmonic -56.0 dBc, fifth -100.2 dBc. The 10 MHz sideband of the ``vtn`` ripple, with a
 4.1 MHz tone of 100 mVpp on a model slave channel at ff_cold: -58.4 dBc at 5.9 MHz and
--63.8 dBc at 14.1 MHz, with the model's own ripple at 0.63 % of f_u where the slave bench reads
-1.05 %; scaled to that, about -53.9 dBc. ``make model-pullin`` (ss_hot_hi, 5.5 MHz, 300 us):
+-63.8 dBc at 14.1 MHz, with the model's own ripple at 0.63 % of f_u where the slave bench now reads
+0.89 %; scaled to that, about -55.4 dBc. ``make model-pullin`` (ss_hot_hi, 5.5 MHz, 300 us):
 the model leaves the preset 29.8 % low and never locks, because the phase detector's offset
 pulls ``vc`` down faster than the beat note pulls it in: -35.2 % at 99 us, -40.0 % at 199 us
 and -45.6 % at 299 us. The transistors fail the same way there (3.81 MHz at 10 us, 3.46 MHz at
@@ -493,7 +541,7 @@ Block budgets
 -------------
 
 Tuning range, frequency loop and amplitude loop from the block benches of
-``make loop-budget`` (``benches/blocks/budget_*.sp``, schematic cells, ``vc`` at the 5 MHz
+``make loop-budget`` on ecaacea (``benches/blocks/budget_*.sp``, schematic cells, ``vc`` at the 5 MHz
 point of each corner, signoff's ngspice settings). The PD gain is the average over a clock
 period from transients at two phase offsets; the loop gain multiplies it by the filter's
 impedance, the V/I's AC transfer with the whole ``vtn`` bus loaded, the PD's output mirror and
@@ -581,18 +629,18 @@ the VCO gain of the range sweep. The plan's bound is in the second column.
      - 4.89
    * - PD gain, wide / narrow (uA/rad)
      - 
-     - 1.72 / 0.428
-     - 1.8 / 0.448
-     - 1.41 / 0.351
-     - 1.48 / 0.37
-     - 1.96 / 0.491
+     - 1.72 / 0.430
+     - 1.78 / 0.446
+     - 1.40 / 0.350
+     - 1.48 / 0.369
+     - 1.98 / 0.495
    * - loop filter R, wide / narrow (kOhm)
      - 
-     - 17.5 / 34.9
-     - 18.4 / 36.8
-     - 29.6 / 59.3
-     - 23.6 / 47.2
-     - 11.4 / 22.8
+     - 17.7 / 35.0
+     - 18.7 / 36.9
+     - 30.0 / 59.3
+     - 23.9 / 47.2
+     - 11.6 / 22.8
    * - loop filter C in all (pF)
      - 
      - 99.1
@@ -602,25 +650,25 @@ the VCO gain of the range sweep. The plan's bound is in the second column.
      - 98.9
    * - frequency loop crossover, wide / narrow (kHz)
      - >= 500 wide
-     - 499 / 253
-     - 599 / 305
-     - 412 / 212
-     - 340 / 171
-     - 532 / 269
+     - 506 / 254
+     - 602 / 304
+     - 415 / 212
+     - 342 / 171
+     - 545 / 272
    * - phase margin, wide / narrow (deg)
      - >= 50
-     - 56.1 / 64.4
-     - 52.1 / 62.3
-     - 51.3 / 61.7
-     - 59.4 / 65.9
-     - 55.6 / 63
+     - 55.9 / 64.4
+     - 51.8 / 62.5
+     - 51.0 / 61.8
+     - 59.4 / 66.0
+     - 55.6 / 63.0
    * - outer poles at crossover, wide (deg)
      - <= 20
-     - 16.8
-     - 21.4
-     - 22.2
-     - 13.2
-     - 14.7
+     - 17.2
+     - 21.7
+     - 22.4
+     - 13.3
+     - 15.1
    * - amplitude loop crossover (kHz)
      - 
      - 127
@@ -700,9 +748,10 @@ conversion of the sine with that of the 230 mVpp square of equal RMS.
      - 0
      - 1.0
 
-Phase detector (``make pd-harmonics``, tt, schematic): conversion 1.736 uA at the fundamental,
-0.578, 0.347 and 0.247 uA at 3, 5 and 7 times (1/3, 1/5 and 1/7, so the lower pair does not
-switch), 5.1e-5 uA for the 7/5 term, narrow to wide ratio 0.250, offset -0.010 uA.
+Phase detector (``make pd-harmonics``, tt, schematic, on ecaacea): conversion 1.739 uA at the
+fundamental, 0.579, 0.347 and 0.248 uA at 3, 5 and 7 times (1/3, 1/5 and 1/7, so the lower
+pair does not switch), 5.3e-5 uA for the 7/5 term, narrow to wide ratio 0.250, offset
+-0.011 uA.
 
 Comparator (``make comp-delay``, tt, schematic): hysteresis 13.7 mV (trip points +6.84 and
 -6.90 mV), 33.5 uA, delay 6.2 ns at 5 MHz. Reset clamp (``make clamp-preset``, schematic):

@@ -114,11 +114,11 @@ extracted unit in master and slave.
        cancels the 1.3 uA pull-in current at a 1.9 MHz offset; no acquisition run includes
        mismatch.
      - High
-     - ``tune_pd`` uses cascoded output mirrors; 20 mismatch samples at tt give 0.064 uA
-       sigma in the wide gear and 0.019 uA in the narrow one (``make pd-offset-mc``, after the
-       mirror became 12/4 units with a 0.4 output).
-     - ``make pd-offset-mc``: 0.052 uA sigma in the wide gear at ss and 100 C; its three
-       sigma, 0.16 uA, stays below the beat note's pull-in current of about 0.3 uA there
+     - ``tune_pd`` uses cascoded output mirrors; 20 mismatch samples at tt give 0.086 uA
+       sigma in the wide gear and 0.031 uA in the narrow one (``make pd-offset-mc`` on
+       ecaacea, with the outputs steered in 2.4 um fingers).
+     - ``make pd-offset-mc`` on ecaacea: 0.069 uA sigma in the wide gear at ss and 100 C;
+       its three sigma, 0.21 uA, stays below the beat note's pull-in current of about 0.3 uA there
        (phase-domain estimate from the loop budget of that corner). ``make mismatch-acquisition``: the three seeds at
        ff_cold with 4.5 MHz lock; at ss_hot with 5.5 MHz one of three locks and two stay 17 to
        21 % low (*open*, ``mismatch_acquisition``, failure note on mismatch acquisition).

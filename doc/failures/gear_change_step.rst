@@ -41,8 +41,11 @@ Attempts, each on the tuner bench at the corners named (extracted unit, ``signof
    about 1 us after ``lock`` at tt and 0.7 us at ff_cold, a cycle or more after the last
    slice.
 
-Fix. The third attempt. At 4.5 MHz, where the bench's own noise on the frequency of a cycle is
-below 0.05 %, the gear change now moves no cycle by more than 0.12 % at ff_cold. At 5 MHz the
-cycle-to-cycle noise from the bench's seed current, about 0.1 % rms with peaks near 0.3 %,
-dominates the largest error. The figures of every corner and reference are in the datasheet
-(``gear_step``).
+Fix. The third attempt. In the CI of ecaacea ``gear_step`` reads 0.07 to 0.40 % at every corner
+and reference where ``lock`` rises, and ``settle_5m0`` 6.6 to 12.8 us at the four corners where
+it was met before. At 4.5 and 5.5 MHz, where the bench's seed current leaves 0.02 to 0.05 % rms
+on the frequency of a cycle, the gear change moves no cycle by more than 0.21 %. At 5 MHz the
+same seed, drawn every 10 ns, leaves about 0.1 % rms with peaks near 0.4 %, and that noise sets
+the largest figures (0.40 % at ff_cold). The steered outputs and their 2.4 um fingers raise the
+detector's offset sigma in the wide gear from 0.069 to 0.086 uA at tt and from 0.055 to
+0.069 uA at ss_hot (``make pd-offset-mc``, 20 seeds).

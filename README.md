@@ -11,10 +11,10 @@ unit. The slave in this IP is a Butterworth lowpass biquad of Q 0.707 and cutoff
 
 ![tuner at tt](doc/tuner_tt.png)
 
-The plot shows the master's 8-cycle frequency, its differential peak-to-peak amplitude and the
-lock flag from power-up at the typical corner (extracted unit, other cells from their
-schematics; tuner bench run `tt fref=5e6` of `signoff run`; `make tuner-tt` makes the same
-plot).
+The plot shows the frequency and the differential peak-to-peak amplitude of each cycle of the
+master and the lock flag from power-up at the typical corner (extracted unit, other cells from
+their schematics; tuner bench run `tt fref=5e6` of `signoff run` in the clean-clone CI of
+ecaacea; `make tuner-tt` makes the same plot).
 
 ## Block diagram
 
@@ -39,34 +39,43 @@ plot).
 
 ## Results
 
-Figures from `signoff run signoff/brotune.toml` in CI on a clean clone of commit 3a7c911
+Figures from `signoff run signoff/brotune.toml` in CI on a clean clone of commit ecaacea
 (`make test`), fixed seeds: the drawn `tune_unit` (Magic layout, capacitance extracted, the
 fingers of each device folded into one) in master and slave, every other cell from its
-schematic. The model rows come from `signoff sim signoff/brotune.toml model` at each corner on
-the model with the units' input common mode, which came after 3a7c911; `doc/datasheet.rst`
-gives the same table
-with the other figures of the run. `signoff/pending` lists every row that is not met, with its
-reason.
+schematic; the model rows come from the model bench of the same run. The tuner reads the
+frequency over each cycle of `m1`. `doc/datasheet.rst` gives the same table with the other
+figures of the run. `signoff/pending` lists every row that is not met, with its reason.
 
 | Row | Limit | tt | ss_cold | ss_hot | ss_hot_hi | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| settle_5m0 (us, 5 MHz) | at most 40 | 7.2 | 12.3 | 10.0 | 56.4 | 7.9 | open at ss_hot_hi |
-| lock_4m5_5m5 (us, 4.5 / 5.5 MHz) | at most 80 | 9.1 / 9.8 | 13.3 / 18.9 | 11.3 / 45.4 | 14.2 / no lock | 10.2 / 7.4 | open at ss_hot_hi |
-| amplitude (mVpp) | 308.75 to 341.25 | 333.2 | 318.7 | 327.4 | 357.2 | 338.0 | open at ss_hot_hi |
-| freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.023 / 0.128 / 0.025 | 0.031 / 0.117 / 0.023 | 0.036 / 0.103 / 0.019 | 0.032 / none / none | 0.026 / 0.144 / 0.018 | open at ss_hot_hi |
-| slave_fc (%, size of the error) | at most 3 | 0.84 | 1.63 | 1.19 | 0.14 | 0.37 | met |
+| settle_5m0 (us, 5 MHz) | at most 40 | 6.6 | 11.8 | 12.8 | 41.2 | 8.2 | open at ss_hot_hi |
+| lock_4m5_5m5 (us, 4.5 / 5.5 MHz) | at most 80 | 7.3 / 9.4 | 15.9 / 18.3 | 9.7 / 33.4 | 11.5 / no lock | 9.1 / 8.7 | open at ss_hot_hi |
+| amplitude (mVpp) | 308.75 to 341.25 | 332.8 | 318.8 | 327.8 | 355.4 | 338.6 | open at 1.98 V and 100 C, with every process |
+| freq_pp (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.2 | 0.041 / 0.075 / 0.019 | 0.040 / 0.097 / 0.020 | 0.031 / 0.100 / 0.023 | 0.041 / 0.133 / none | 0.045 / 0.080 / 0.030 | open at ss_hot_hi |
+| gear_step (%, 4.5 / 5.0 / 5.5 MHz, project row) | at most 0.5 | 0.17 / 0.29 / 0.09 | 0.15 / 0.25 / 0.21 | 0.10 / 0.27 / 0.07 | 0.08 / 0.21 / none | 0.14 / 0.40 / 0.18 | open at ss_hot_hi |
+| short_reset (us, project row) | at most 40 | 6.2 | 20.0 | 9.6 | 41.1 | 6.3 | open at ss_hot_hi |
+| short_reset_function (project row) | locked | 1 | 1 | 1 | 1 | 1 | met |
+| slave_fc (%, size of the error) | at most 3 | 0.90 | 1.80 | 1.15 | 0.19 | 0.35 | met |
 | slave_q | 0.6364 to 0.7778 | 0.732 | 0.744 | 0.734 | 0.723 | 0.742 | met |
-| slave_fc_sigma (%, 20 samples) | at most 1 | 3.24 over the 19 samples that gave a value | | | | | open |
-| load_m2_m1, load_s1_m1, load_s2_m2 (fF, project rows) | 20, 10, 100 | -1.2, +1.3, +95.0 | +2.7, +4.8, +89.3 | +8.1, +9.3, +93.8 | +9.6, +10.7, +94.5 | -10.7, -7.3, +96.5 | load_s1_m1 open at ss_hot_hi |
-| supply_current (mA) | at most 3.5 | 1.152 | | | | | met |
+| slave_fc_sigma (%, 20 samples) | at most 1 | 2.78 over the 18 samples that gave a value | | | | | open |
+| load_m2_m1, load_s1_m1, load_s2_m2 (fF, project rows) | 20, 10, 100 | -1.2, +1.3, +95.0 | +2.7, +4.8, +89.3 | +8.2, +9.4, +93.8 | +9.7, +10.8, +94.5 | -10.7, -7.3, +96.5 | load_s1_m1 open at ss_hot_hi |
+| supply_current (mA, with the slave's load unit) | at most 3.5 | 1.158 | | | | | met |
 | function_tt, function | locked | 1 | 1 | 1 | 1 | 1 | met |
 | cmfb_phase_margin (deg) | at least 45 | 66.9 | 73.6 | 71.9 | 68.0 | 62.9 | met |
-| pll_phase_margin (deg, model) | at least 45 | 57.6 | 53.8 | 52.9 | 60.1 | 55.7 | met |
+| pll_phase_margin (deg, model) | at least 45 | 57.5 | 53.6 | 52.8 | 60.2 | 56.0 | met |
 | amp_phase_margin (deg, model) | at least 45 | 62.2 | 50.4 | 61.8 | 62.6 | 55.7 | met |
-| model_vc (%, model against extracted) | at most 5 | 1.28 | 0.62 | 0.88 | 1.27 | 3.45 | met |
-| model_hd3 (dBc, model, stretch) | below -40 | -56.0 | -57.8 | -59.2 | -59.9 | -48.7 | met |
+| model_vc (%, model against extracted) | at most 5 | 1.30 | 0.61 | 0.86 | 1.31 | 3.47 | met |
+| model_hd3 (dBc, model, stretch) | below -40 | -55.9 | -58.3 | -59.2 | -59.9 | -48.6 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | met |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0, 44.687, 0.092 | | | | | met |
+
+The amplitude misses at 1.98 V and 100 C with every process, not at ss alone: the tuner bench
+at 5 MHz, outside CI, reads 361.6 mVpp with typical and 370.6 mVpp with fast transistors there.
+The supply current includes the one unit that loads the slave's output, which the tuner bench
+powers from the IP's supply; without it the IP draws 0.979 mA at tt (tuner bench, outside CI).
+`gear_step` is the largest frequency error of a single cycle over the 5 us after `lock` rose,
+and the two `short_reset` rows run the tuner with the supply ramped in 10 ns and `rst_n`
+released 2 us after it reached 1.60 V, the shortest reset that the datasheet allows.
 
 The drawn unit has its own configuration, `signoff run signoff/tune_unit.toml`: DRC clean,
 LVS match by netgen, capacitance extracted, 8158.9 um2, its common-mode loop row at tt, ss_hot
@@ -129,16 +138,15 @@ from the last runs.
 
 ## Run time
 
-With the fifth corner, the model bench, the logic and flow benches and their planted faults,
-`make test` on a clean clone of commit 3a7c911 (8 cores, shared with one model bench run)
-took 38 minutes from the clone to the verdict: 24 minutes for the brotune rows (15 tuner runs,
-25 slave runs, five model and five loads runs, the logic and flow benches) and 13.4 minutes for
-its three planted faults, of which `lpf_zero_short` reruns the model bench at five corners.
-That run stopped at `load_s1_m1` at ss_hot_hi, a row that was not yet listed; it is listed
-since. The extraction is now written in a fixed order, so two clones simulate the same netlist, and
-the 20 slave samples at tt gave the same values in this tree and in the clean clone of
-3a7c911. In the clean-clone CI of 0559aea, however, slave samples 17 and 19 stalled in the held
-operating point for over 29 minutes, so the held operating point is not yet bounded: the
-dynamic gmin stepping that it keeps can itself run that long. A tuner run takes 6 to 8 minutes and a slave run about 1.5 to 3 minutes with the
-extracted unit. The design-failure note on the CI time gives the changes that brought it down
+With the five corners, the model bench, the logic and flow benches, the two short-reset rows and
+the planted faults, `make test` on a clean clone of commit ecaacea (8 cores, with block
+benches of one or two cores beside it) took 43 minutes from the clone to the verdict: 25.4 minutes for
+the brotune rows (20 tuner runs, 25 slave runs, five model and five loads runs, the logic and
+flow benches) and 16.7 minutes for its three planted faults, of which `lpf_zero_short` reruns
+the model bench at five corners. The extraction is written in a fixed order, so two clones
+simulate the same netlist. In the clean-clone CI of 0559aea, however, slave samples 17 and 19
+stalled in the held operating point for over 29 minutes, so the held operating point is not
+yet bounded: the dynamic gmin stepping that it keeps can itself run that long; no sample
+stalled in the CI of ecaacea. In that run a tuner run took 2.4 to 5.5 minutes and a slave run
+1.9 to 4.4 minutes with the extracted unit. The design-failure note on the CI time gives the changes that brought it down
 from 128 minutes.

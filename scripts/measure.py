@@ -116,6 +116,8 @@ def measure_tuner(path, fref, vdd, release):
     span_end = lock_rise + RIPPLE_DELAY + RIPPLE_SPAN
     if locked and span_end <= time[-1]:
         in_span = (freq_time >= lock_rise + RIPPLE_DELAY) & (freq_time <= span_end)
+        if not in_span.any():
+            raise MeasureError(f"{path}: no {FREQ_CYCLES}-cycle window of m1 ends within the swing span after lock rose")
         freq_pp = np.ptp(freq[in_span]) / fref * 100
 
     # largest error of a cycle that ends within the gear change's span after lock

@@ -145,6 +145,18 @@ def test_gear_step_counts_only_the_span_after_lock(capsys, tmp_path, cycle):
     assert figures["gear_step_pct"] < 0.01
 
 
+@pytest.mark.parametrize("stop, message", [(20e-6, "no cycle of m1"), (30e-6, "no 8-cycle window of m1")])
+def test_no_cycle_after_lock_is_an_error(capsys, tmp_path, stop, message):
+    # the oscillation dies as lock rises, so the spans after it hold no cycle to judge; the
+    # shorter run ends before the swing span and reaches only the gear change's
+    record = tuner_record(tmp_path, amp_changes=[(60 / FREF, 0.0)], lock_edges=[(60 / FREF, 1)], stop=stop)
+    code, figures, err = tuner(capsys, record)
+
+    assert code != 0
+    assert not figures
+    assert message in err
+
+
 def test_gear_step_needs_the_whole_span(capsys, tmp_path):
     record = tuner_record(tmp_path, lock_edges=[(27e-6, 1)], stop=30e-6)
     code, figures, _ = tuner(capsys, record)

@@ -571,7 +571,7 @@ C {devices/lab_pin.sym} 1060 -1490 0 1 {name=l121 sig_type=std_logic lab=xo}
 C {devices/lab_pin.sym} 1020 -1460 0 0 {name=l122 sig_type=std_logic lab=line_a}
 C {devices/lab_pin.sym} 1060 -1430 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 -1460 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {quarter of the nfet output, always into vc: 9.6/4 in all against two 12/4 diodes gives 0.4 of the line in the wide gear, about 1.8 uA/rad at ss and 100 C, so the wide crossover stays near 500 kHz with 50 degrees; the narrow gear keeps a quarter of it} 1100 -1480 0 0 0.25 0.25 {}
+T {quarter of the nfet output, always into vc: 9.6/4 in all against two 12/4 diodes gives 0.4 of the line in the wide gear, 1.7 uA/rad at tt and 1.4 at ss and 100 C; the narrow gear keeps a quarter of it} 1100 -1480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 -1460 0 0 {name=MI1
 L=0.15
 W=0.42
